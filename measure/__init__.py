@@ -1,0 +1,1 @@
+"""Waveform measurements of the firn-hold benches."""
