@@ -38,3 +38,49 @@ xhold HOLD VSS cap_cmim w=18.2e-6 l=18.2e-6 m=1
 .subckt source_r A B VSS
 xr A B VSS rppd w=1e-6 l=1.5e-6 b=0 m=1
 .ends
+
+* Floating-diffusion level for a column target. A replica follower with its own select
+* switch and column load is servoed so that its column sits on TARGET, and LEVEL is then
+* the diffusion voltage that gives that column level at the present corner. The servo
+* is bench equipment that stands in for the pixel's reset supply, never for the stage.
+.subckt level_servo LEVEL TARGET BIAS VDD VSS
+eservo LEVEL VSS TARGET column 1000
+xfollower VDD LEVEL source VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+xselect source VDD column VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+xsink column BIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
+.ends
+
+* Pixel column as the stage sees it: column load, pixel, its row drivers from AZ and TX,
+* and the two diffusion levels servoed from the column targets
+.subckt pixel_column COL TARGET_RESET TARGET_SIGNAL AZ TX VDD VDDL VSS
+xbias bias VDD VSS column_bias
+xservo_reset level_reset TARGET_RESET bias VDD VSS level_servo
+xservo_signal level_signal TARGET_SIGNAL bias VDD VSS level_servo
+xbuf_reset reset_l AZ VDDL VSS sg13g2_buf_1
+xbuf_tx tx_l TX VDDL VSS sg13g2_buf_1
+xls_reset reset_l reset_q reset_b VDD VDDL VSS level_shifter
+xls_tx tx_l tx_q tx_b VDD VDDL VSS level_shifter
+xpixel COL level_reset level_signal reset_b tx_b VDD VSS pixel
+xload COL bias VSS column_load
+.ends
+
+* Column ADC inputs, both sides
+.subckt column_adc OUTP OUTN HOLD_P HOLD_N SAMPLE VDDL VSS
+xbuffer sample_l SAMPLE VDDL VSS sg13g2_buf_1
+xadc_p OUTP HOLD_P sample_l VDDL VSS adc_sampler
+xadc_n OUTN HOLD_N sample_l VDDL VSS adc_sampler
+.ends
+
+* Bench references through their source impedance, and the 2 pF test bus wires
+.subckt references VREF VCM VT1 VT2 TBUSP TBUSN VSS
+vref_source vref_source VSS 0.55
+xr_vref vref_source VREF VSS source_r
+vcm_source vcm_source VSS 0.6
+xr_vcm vcm_source VCM VSS source_r
+vt1_source vt1_source VSS 0.15
+xr_vt1 vt1_source VT1 VSS source_r
+vt2_source vt2_source VSS 0.30
+xr_vt2 vt2_source VT2 VSS source_r
+xbus_p TBUSP VSS cap_cmim w=36.4e-6 l=36.4e-6 m=1
+xbus_n TBUSN VSS cap_cmim w=36.4e-6 l=36.4e-6 m=1
+.ends
