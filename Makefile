@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist rtl sim mc testmode check test layout model datasheet clean
+.PHONY: all netlist rtl sequencer-test sim mc testmode check test layout model datasheet clean
 
 all: netlist rtl
 
@@ -23,16 +23,32 @@ build/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
 # sequencer for d_cosim and as kit gates
+CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+
 rtl: build/sequencer.vvp build/sequencer_gates.spice
 
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ $< $(STDCELL)/verilog/sg13g2_stdcell.v
+	iverilog -g2012 -s sequencer -o $@ rtl/sequencer.sv $(CELL_MODELS)
 
-build/sequencer_gates.spice: rtl/sequencer.sv rtl/synth.ys rtl/gates_to_spice.py
+build/sequencer_gates.json: rtl/sequencer.sv rtl/synth.ys rtl/synth.tcl
 	@mkdir -p build
-	yosys -q -s rtl/synth.ys
-	python3 rtl/gates_to_spice.py build/sequencer_gates.v $(STDCELL)/spice/sg13g2_stdcell.spice $@
+	yosys -q -l build/sequencer_yosys.log -s rtl/synth.ys
+
+build/sequencer_gates.spice: build/sequencer_gates.json rtl/gates_to_spice.py
+	python3 rtl/gates_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# sequencer testbench on the RTL and on the synthesised gates
+build/sequencer_tb.vvp: tb/sequencer_tb.sv rtl/sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -s sequencer_tb -o $@ tb/sequencer_tb.sv rtl/sequencer.sv $(CELL_MODELS)
+
+build/sequencer_gates_tb.vvp: tb/sequencer_tb.sv build/sequencer_gates.json
+	iverilog -g2012 -s sequencer_tb -o $@ tb/sequencer_tb.sv build/sequencer_gates.v $(CELL_MODELS)
+
+sequencer-test: build/sequencer_tb.vvp build/sequencer_gates_tb.vvp
+	vvp -n build/sequencer_tb.vvp
+	vvp -n build/sequencer_gates_tb.vvp
 
 # one bench at one corner
 sim: netlist rtl
@@ -47,7 +63,7 @@ testmode: netlist rtl
 test:
 	python3 -m pytest -q tests
 
-check: netlist rtl test
+check: netlist rtl test sequencer-test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
