@@ -17,3 +17,7 @@ xstage col vref vcm iref vt1 vt2 outp outn tbusp tbusn az cmr1 cmr2 pd clamp tbu
 xreferences vref vcm vt1 vt2 tbusp tbusn 0 references
 iref vddb iref 10u
 xadc outp outn hold_p hold_n sample vddlb 0 column_adc
+
+* Switched-capacitor nodes float in DC while their switches are open. A 1 Tohm shunt on
+* every node lets the operating point solve, and leaks under 1 uV from 1 pF in a row.
+.options rshunt=1e12
