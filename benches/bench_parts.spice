@@ -4,11 +4,13 @@
 * sg13_hv PMOS switches, one reset switch closed while AZ is high and one transfer
 * switch closed while TX is high, so the column moves on the sequencer's own edges.
 * PMOS switches are used because the diffusion sits at 1.3 to 1.9 V, where an NMOS
-* with a 3.0 V gate barely conducts at the slow corner.
+* with a 3.0 V gate barely conducts at the slow corner. The diffusion holds 0.2 pF, the
+* storage node of a large X-ray pixel. The bench's 1 Tohm node shunt (stage_fixture) draws
+* 1.4 pA from it, a drift of 7 uV/us, or 30 uV at the output over the stretched 2 us hold.
 .subckt pixel COL LEVEL_RESET LEVEL_SIGNAL RESET_B TX_B VDD VSS
 xreset LEVEL_RESET RESET_B fd VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 xtransfer LEVEL_SIGNAL TX_B fd VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1
-xfd fd VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
+xfd fd VSS cap_cmim w=11.5e-6 l=11.5e-6 m=1
 xfollower VDD fd source VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 xselect source VDD COL VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 .ends
