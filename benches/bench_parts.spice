@@ -46,7 +46,10 @@ xr A B VSS rppd w=1e-6 l=1.5e-6 b=0 m=1
 * the diffusion voltage that gives that column level at the present corner. The servo
 * is bench equipment that stands in for the pixel's reset supply, never for the stage.
 .subckt level_servo LEVEL TARGET BIAS VDD VSS
-eservo LEVEL VSS TARGET column 1000
+* LEVEL = TARGET + 0.93 V + 100 (TARGET - column): the 0.93 V is the follower and select
+* drop at 20 uA, so the loop gain of 100 leaves about 1 mV of error and the operating point
+* still converges (a plain gain of 1000 made Newton fail in 19 of 30 mismatch samples).
+eservo LEVEL VSS poly(2) TARGET VSS TARGET column 0.93 1 100
 xfollower VDD LEVEL source VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 xselect source VDD column VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 xsink column BIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1

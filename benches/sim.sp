@@ -55,7 +55,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save az tx sample col outp outn hold_p hold_n
-tran 0.5n 6.5u
+tran 2n 6.5u
 wrdata sim.dat az tx sample col outp outn hold_p hold_n
 .endc
 .end

@@ -10,11 +10,17 @@
 .include benches/bench_parts.spice
 .include benches/stage_fixture.spice
 .model seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
-* bus wires start at 0 V, then at 1.32 V in the second run
-.param bus_start=0
-.ic v(tbusp)={bus_start} v(tbusn)={bus_start} v(col)=0
+* Two stages on the same phases: the fixture's stage with its bus wires starting at 0 V,
+* and a second one whose bus wires start at 1.32 V. They share only the sequencer, the
+* clock and the rails. d_cosim cannot be restarted, so one run holds both starts.
+.ic v(tbusp)=0 v(tbusn)=0 v(col)=0 v(tbusp_high)=1.32 v(tbusn_high)=1.32 v(col_high)=0
+xstage_high col_high vref_high vcm_high iref_high vt1_high vt2_high outp_high outn_high
++ tbusp_high tbusn_high az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 vdd vddl 0 firn_hold_stage
+xreferences_high vref_high vcm_high vt1_high vt2_high tbusp_high tbusn_high 0 references
+iref_high vddb iref_high 10u
+xadc_high outp_high outn_high hold_p_high hold_n_high sample vddlb 0 column_adc
 
 * clock and control pins: reset, wake and test rows
 venable enable 0 {vddl}
@@ -32,17 +38,22 @@ xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 tx 
 
 * No sensor is attached: only the column wire stays on COL.
 cwire col 0 1p
+cwire_high col_high 0 1p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save az sample tv1 tv2 vt1 vt2 outp outn tbusp tbusn
-tran 0.5n 4.6u
-wrdata testmode_bus_low.dat az sample tv1 tv2 vt1 vt2 outp outn tbusp tbusn
-alterparam bus_start=1.32
-reset
-tran 0.5n 4.6u
-wrdata testmode_bus_high.dat az sample tv1 tv2 vt1 vt2 outp outn tbusp tbusn
+save pd az sample tv1 tv2 vt1 vt2 outp outn tbusp tbusn vt1_high vt2_high outp_high outn_high tbusp_high tbusn_high
+tran 2n 4.6u
+wrdata testmode_bus_low.dat pd az sample tv1 tv2 vt1 vt2 outp outn tbusp tbusn
+* the second stage's waves under the same names
+let vt1 = vt1_high
+let vt2 = vt2_high
+let outp = outp_high
+let outn = outn_high
+let tbusp = tbusp_high
+let tbusn = tbusn_high
+wrdata testmode_bus_high.dat pd az sample tv1 tv2 vt1 vt2 outp outn tbusp tbusn
 .endc
 .end

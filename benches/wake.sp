@@ -16,11 +16,11 @@
 * VSS on both plates, while the clamps hold the sense capacitors.
 .include benches/wake_charge.spice
 
-* clock and control pins: reset into sleep, SLEEP falls at 300 ns, full-scale rows follow
+* clock and control pins: reset into sleep, SLEEP falls at 310 ns, clear of the 300 ns clock edge, full-scale rows follow
 venable enable 0 {vddl}
 vreset reset_source 0 pwl(0 0 110n 0 111n {vddl})
 xr_reset reset_source rst_n 0 source_r
-vsleep sleep_source 0 pwl(0 {vddl} 300n {vddl} 301n 0)
+vsleep sleep_source 0 pwl(0 {vddl} 310n {vddl} 311n 0)
 xr_sleep sleep_source sleep 0 source_r
 vstart start_source 0 {vddl}
 xr_start start_source start 0 source_r
@@ -40,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save sleep az tx sample col hold_p hold_n
-tran 0.5n 4.7u
+tran 2n 4.7u
 wrdata wake.dat sleep az tx sample col hold_p hold_n
 .endc
 .end

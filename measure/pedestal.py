@@ -8,7 +8,10 @@ from measure.waves import MeasurementError, load
 
 NAMES = ["az", "tx", "sample", "col", "hold_p", "hold_n"]
 NOMINAL_GAIN = 2.0
-ZERO_INPUT = 0.01
+# The pixel's reset and transfer switches inject unequal charge under mismatch, so a row
+# with equal diffusion levels reaches the stage with up to about 11 mV of difference. The
+# nominal gain times that difference is taken off; a 1.5% gain error on 30 mV is 0.45 mV.
+ZERO_INPUT = 0.03
 
 
 def figures(options):

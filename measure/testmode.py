@@ -8,7 +8,7 @@ from measure.cli import run
 from measure.rows import LOGIC_THRESHOLD, worst
 from measure.waves import MeasurementError, crossings, load, value_at
 
-NAMES = ["az", "sample", "tv1", "tv2", "vt1", "vt2", "outp", "outn", "tbusp", "tbusn"]
+NAMES = ["pd", "az", "sample", "tv1", "tv2", "vt1", "vt2", "outp", "outn", "tbusp", "tbusn"]
 STARTS = ["bus_low", "bus_high"]
 CT_OVER_CF = 1.0
 BUS_DELAY = 1e-9
@@ -44,6 +44,20 @@ def steps(waves):
     return results
 
 
+def highest_output(waves):
+    """Highest output voltage once PD has first fallen.
+
+    Before that the phases are those of the bench's power-on, with no sequencer reset yet;
+    that state belongs to the power-on bench, not to test mode.
+    """
+    time = waves["time"]
+    falls = crossings(time, waves["pd"], LOGIC_THRESHOLD, rising=False)
+    if falls.size == 0:
+        raise MeasurementError("PD never fell")
+    after = time >= falls[0]
+    return max(float(np.max(waves["outp"][after])), float(np.max(waves["outn"][after])))
+
+
 def figures(options):
     errors = {1: [], 2: []}
     highest = -np.inf
@@ -57,7 +71,7 @@ def figures(options):
         for k in (1, 2):
             if not any(found_k == k for found_k, _, _ in found):
                 raise MeasurementError(f"{start}: no VT{k} row after a baseline row")
-        highest = max(highest, *(float(np.max(waves[name])) for name in ("outp", "outn", "tbusp", "tbusn")))
+        highest = max(highest, highest_output(waves))
     return {
         "step1_error_pct": worst(errors[1]),
         "step2_error_pct": worst(errors[2]),

@@ -117,7 +117,7 @@ def mode_waveform(vt_gain, bus_start):
     length = 23 * CYCLE
     wave = Waveform(7 * length)
     time = wave.time
-    bus = np.full_like(time, bus_start)
+    bus = np.where(time < 7 * CYCLE, bus_start, 0.0)   # the start voltage until the first row
     for index, k in enumerate([0, 1, 2, 0, 1, 2]):
         row = index * length
         wave.pulse("az", row, row + 6 * CYCLE)
@@ -130,12 +130,15 @@ def mode_waveform(vt_gain, bus_start):
             wave.pulse("tv1", 0, 0)
             bus[(time >= row + 7 * CYCLE) & (time < row + length)] = 0.0
     wave.pulse("tv2", 0, 0)
+    wave.pulse("pd", 0, 2 * CYCLE)
     wave.set("vt1", np.full_like(time, 0.15))
     wave.set("vt2", np.full_like(time, 0.30))
     wave.set("tbusp", 0.6 + bus / 2)
     wave.set("tbusn", 0.6 - bus / 2)
-    wave.set("outp", 0.6 + bus / 2)
-    wave.set("outn", 0.6 - bus / 2)
+    # the outputs join the bus only in the rows; before that they sit on VCM
+    joined = np.where(time >= 7 * CYCLE, bus, 0.0)
+    wave.set("outp", 0.6 + joined / 2)
+    wave.set("outn", 0.6 - joined / 2)
     return wave
 
 
@@ -145,7 +148,7 @@ def test_testmode_steps_and_worst_start(tmp_path):
     results = testmode.figures(Options(tmp_path, 7 * 23 * CYCLE))
     assert results["step1_error_pct"] == pytest.approx(-3.0, abs=0.05)
     assert results["step2_error_pct"] == pytest.approx(1.5, abs=0.05)
-    assert results["max_output_v"] == pytest.approx(0.6 + 1.32 / 2)
+    assert results["max_output_v"] == pytest.approx(0.6 + 0.3 * 1.015 / 2)
 
 
 def test_testmode_worst_start_in_both_orders(tmp_path):
@@ -154,6 +157,19 @@ def test_testmode_worst_start_in_both_orders(tmp_path):
     results = testmode.figures(Options(tmp_path, 7 * 23 * CYCLE))
     assert results["step1_error_pct"] == pytest.approx(-3.0, abs=0.05)
     assert results["step2_error_pct"] == pytest.approx(1.5, abs=0.05)
+
+
+def test_testmode_highest_output_after_power_down(tmp_path):
+    low = mode_waveform((1.0, 1.0), 0.0)
+    high = mode_waveform((1.0, 1.0), 1.32)
+    outp = high.columns["outp"].copy()
+    outp[high.time < CYCLE] = 2.0                                   # power-on, before PD falls
+    outp[(high.time > 3 * CYCLE) & (high.time < 4 * CYCLE)] = 1.25  # a bus dump after it
+    high.set("outp", outp)
+    low.write(tmp_path / "testmode_bus_low.dat")
+    high.write(tmp_path / "testmode_bus_high.dat")
+    results = testmode.figures(Options(tmp_path, 7 * 23 * CYCLE))
+    assert results["max_output_v"] == pytest.approx(1.25)
 
 
 def test_testmode_rejects_swapped_step(tmp_path):
