@@ -8,12 +8,12 @@
 .include spice/firn_hold.spice
 .include benches/bench_parts.spice
 .include benches/stage_fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .include build/sequencer_gates.spice
 
-* clock and control pins: reset, wake and rows
+* clock and control pins: reset, wake and two rows; power is taken over the whole second row
 venable enable 0 {vddl}
-vreset reset_source 0 pwl(0 0 110n 0 111n {vddl})
+vreset reset_source 0 pwl(0 0 30n 0 31n {vddl})
 xr_reset reset_source rst_n 0 source_r
 vsleep sleep 0 0
 vstart start_source 0 {vddl}
@@ -34,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vddl) i(vdd) i(vddl) sample
-tran 0.5n 2.7u
+tran 2n 1.95u
 let i_vdd = i(vdd)
 let i_vddl = i(vddl)
 wrdata power.dat vdd vddl i_vdd i_vddl sample

@@ -8,7 +8,7 @@
 .include spice/firn_hold.spice
 .include benches/bench_parts.spice
 .include benches/stage_fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .include build/sequencer_gates.spice
 
 * clock running, reset into sleep, SLEEP held high
@@ -34,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vddl) i(vdd) i(vddl) sample
-tran 1n 4u
+tran 2n 1u
 let i_vdd = i(vdd)
 let i_vddl = i(vddl)
 wrdata sleep.dat vdd vddl i_vdd i_vddl sample

@@ -9,7 +9,7 @@ from measure.rows import sample_falls
 from measure.waves import MeasurementError, load
 
 NAMES = ["vdd", "vddl", "i_vdd", "i_vddl", "sample"]
-SLEEP_WINDOW = 1e-6
+SLEEP_WINDOW = 0.5e-6   # ten clock cycles, from 0.5 us on, where the current has settled
 
 
 def average(time, signal, start, end):
@@ -40,9 +40,9 @@ def active_power(options):
     waves = load(options.dir / "power.dat", NAMES, options.stop)
     time = waves["time"]
     falls = sample_falls(waves)
-    if falls.size < 3:
-        raise MeasurementError(f"{falls.size} SAMPLE falls, two whole rows need three")
-    start, end = float(falls[-3]), float(falls[-1])
+    if falls.size < 2:
+        raise MeasurementError(f"{falls.size} SAMPLE falls, a whole row needs two")
+    start, end = float(falls[-2]), float(falls[-1])
     power = drawn(waves, "i_vdd") * waves["vdd"] + drawn(waves, "i_vddl") * waves["vddl"]
     return {"active_mw": average(time, power, start, end) * 1e3}
 
