@@ -21,3 +21,8 @@ xadc outp outn hold_p hold_n sample vddlb 0 column_adc
 * Switched-capacitor nodes float in DC while their switches are open. A 1 Tohm shunt on
 * every node lets the operating point solve, and leaks under 1 uV from 1 pF in a row.
 .options rshunt=1e12
+
+* Before the sequencer's reset reaches the stage, its CMFB loop is open and the outputs
+* have no defined level, so Newton can fail on them. These start values hold only for the
+* operating point; from t = 0 the sequencer's power-down and clamp take over.
+.ic v(outp)=0.6 v(outn)=0.6 v(xstage.xamp.cmc)=0.59 v(xstage.xamp.cmg)=0.59 v(xstage.inp)=0.6 v(xstage.inn)=0.6

@@ -40,3 +40,53 @@ Operating point at the slow and fast corners
 
 The operating point of the stability and noise benches failed at the slow and fast corners.
 Both benches now carry .nodeset lines for the bias lines, CMC and the outputs.
+
+Shifted phases shorted to the sequencer pins
+--------------------------------------------
+
+The first whole-stage run held the outputs near 2.0 V and the gain near zero. In the stage
+netlist each phase pin (AZ) and its shifted 3.3 V copy (az) had the same name in different
+case, and SPICE names are case-blind, so every level shifter's output was tied to its own
+1.2 V input pin. The switches saw about 1.2 V gates. The shifted phases are now named
+az_h and az_hb, and the sim bench at typical gives a gain of 2.005.
+
+Pixel level drifting in the stretched row
+-----------------------------------------
+
+With the 1 Tohm node shunt that lets the operating point solve, the bench pixel's 20 fF
+diffusion lost 1.4 pA and drifted 0.3 mV/us, so the stretched row never settled within
+0.1% (settle_ns 1213 at typical). A 1 Pohm shunt left the operating point unsolved. The
+bench pixel now holds 0.2 pF, the storage node of a large X-ray pixel, which drifts
+7 uV/us; settle_ns is 179 at typical.
+
+Operating point lost under mismatch
+-----------------------------------
+
+19 of the first 30 pedestal samples failed their operating point. The cause was the bench's
+level servo, a voltage-controlled source of gain 1000 around a replica follower. It now
+adds the follower's 0.93 V drop as an offset and uses a gain of 100, which leaves about
+1 mV of level error; all 30 samples then reach the transient.
+
+d_cosim does not restart
+------------------------
+
+The testmode bench ran its two bus starts with alterparam and reset. The Icarus
+co-simulation cannot be loaded a second time, so the second run had no sequencer. The
+bench now holds two stages on the same phases, one bus starting at 0 V and one at 1.32 V.
+
+Power bench too slow on kit gates
+---------------------------------
+
+With the sequencer as kit transistor cells and its clock running, 1.2 us of the stage
+takes about 3.5 minutes on one thread, and a 1.95 us power run took 6.7 minutes before it
+stopped with a too-small time step on the clock node. The bench limit is 3 minutes, so the
+power bench is not yet in the configuration (listed in signoff/pending).
+
+Operating point before the sequencer's reset
+--------------------------------------------
+
+The wake bench at the fast corner and two pedestal samples still failed their operating
+point. Before the sequencer's reset reaches the stage, every phase is low, the CMFB loop is
+open and the outputs have no defined level. The stage fixture now gives the outputs, the
+CMFB control node and the summing nodes start values for the operating point only; the
+wake bench at fast then runs (1.29 us).

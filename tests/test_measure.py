@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import pedestal, rows, sim, testmode, wake
+from measure import pedestal, rows, sim, supply, testmode, wake
 from measure.waves import MeasurementError, load
 from signals import CYCLE, HIGH, Waveform, rows_waveform
 
@@ -213,3 +213,35 @@ def test_missing_column_fails(tmp_path):
 def test_script_exit_status_on_failure(tmp_path):
     from measure.cli import run
     assert run(sim.figures, ["--dir", str(tmp_path), "--stop", "1e-6", "--rows", "6"]) == 1
+
+
+# supply figures
+def supply_waveform(i_vdd, i_vddl, stop=1e-6):
+    wave = Waveform(stop)
+    wave.set("vdd", np.full_like(wave.time, 3.3))
+    wave.set("vddl", np.full_like(wave.time, 1.2))
+    # ngspice gives a source's current negative when the source delivers it
+    wave.set("i_vdd", np.full_like(wave.time, -i_vdd))
+    wave.set("i_vddl", np.full_like(wave.time, -i_vddl))
+    wave.pulse("sample", 0.2e-6, 0.4e-6)
+    wave.pulse("sample", 0.6e-6, 0.8e-6)
+    return wave
+
+
+def test_sleep_current_of_both_rails(tmp_path):
+    supply_waveform(0.3e-6, 1.1e-6).write(tmp_path / "sleep.dat")
+    results = supply.sleep_current(Options(tmp_path, 1e-6))
+    assert results["supply_ua"] == pytest.approx(1.4)
+
+
+def test_active_power_over_one_row(tmp_path):
+    supply_waveform(80e-6, 20e-6).write(tmp_path / "power.dat")
+    results = supply.active_power(Options(tmp_path, 1e-6))
+    assert results["active_mw"] == pytest.approx(3.3 * 0.08 + 1.2 * 0.02)
+
+
+def test_active_power_needs_a_whole_row(tmp_path):
+    wave = supply_waveform(80e-6, 20e-6)
+    wave.write(tmp_path / "power.dat", stop=0.5e-6)
+    with pytest.raises(MeasurementError):
+        supply.active_power(Options(tmp_path, 0.5e-6))
