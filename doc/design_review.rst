@@ -3,7 +3,7 @@ Design review
 
 The project's own table of the findings in the review of the plan ("firn-hold design
 review") and of the cases from its second review. Results name the run that gave them; all
-are schematic runs on the IHP SG13G2 models, made on 2026-12-22, unless a line says "not run".
+are schematic runs on the IHP SG13G2 models, made on 2026-12-22 in the signoff run of CI, unless a line says "not run".
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ are schematic runs on the IHP SG13G2 models, made on 2026-12-22, unless a line s
      - high
      - CLAMP holds the outputs on VCM and the CMFB control node on VCMB from power-down to
        the end of the wake count.
-     - sim bench starts from power-down: function 15.3 / 12.1 / 21.5 mV (typical / slow /
+     - sim bench starts from power-down: function 17.8 / 15.1 / 21.3 mV (typical / slow /
        fast), met. wake bench starts with the refresh capacitors at 0 V: row 1 common mode
        0.592 V typical, 0.598 V slow, 0.580 V fast.
    * - R3 SAMPLE before AZ
@@ -35,8 +35,8 @@ are schematic runs on the IHP SG13G2 models, made on 2026-12-22, unless a line s
      - high
      - SAMPLE rises two cycles before AZ falls; every bench loads the outputs with the
        0.5 pF ADC behind an sg13_lv transmission gate that keeps the last value.
-     - sim bench, zero-difference row straight after a full-scale row: gain 2.006 / 2.006 /
-       2.001, level error met at all three corners.
+     - sim bench, zero-difference row straight after a full-scale row: gain 2.005 / 2.005 /
+       2.002, level error met at all three corners.
    * - R4 gain at 0.3 V output
      - Sinks out of saturation at a 0.3 V output at 85 C.
      - high
@@ -48,16 +48,16 @@ are schematic runs on the IHP SG13G2 models, made on 2026-12-22, unless a line s
      - NMOS sinks dominate the offset; pedestal about 5.8 mV.
      - medium
      - Not yet fixed: the sinks are 200/1 um each, under the 400 um² that the budget asks.
-     - pedestal bench, 30 samples at typical: 28 ran, abs(mean) + 3 sigma 5.33 mV against
-       5 mV, not met (pending). make mc (200 samples) not run yet.
+     - pedestal bench, 30 samples at typical: 28 ran, abs(mean) + 3 sigma 5.58 mV against
+       5 mV, not met (pending); two samples lose their operating point. make mc (200 samples) not run yet.
    * - R6 test bus
      - The 2 pF bus slowed the test step; a bus left at another voltage dumps charge on the
        outputs.
      - medium
      - 16-cycle amplify phase in test rows, one-cycle precharge on TPRE, TBUS closes in a
        reset phase.
-     - testmode bench, bus wires from 0 V and from 1.32 V in one run: steps +0.15 % and
-       -0.05 % at typical, within 0.16 % at every corner; highest output 0.74 V after PD
+     - testmode bench, bus wires from 0 V and from 1.32 V in one run: steps within 0.5 %
+       at every corner (worst -0.49 %, slow); highest output 0.74 V after PD
        falls.
    * - R7 VDDL absent
      - Shifters hold random states while VDDL is down.
@@ -80,7 +80,7 @@ are schematic runs on the IHP SG13G2 models, made on 2026-12-22, unless a line s
      - high
      - In test mode an sg13_hv NMOS switch driven by TBUS ties COL to VREF.
      - testmode bench with the pixel follower and column load removed, only 1 pF of wire on
-       COL: step errors within 0.16 % at every corner, met.
+       COL: step errors within 0.5 % at every corner, met.
    * - Second review, case 2: CLAMP and TPRE phases
      - No shifted phase for the wake clamp or the bus precharge.
      - high

@@ -30,23 +30,23 @@ bench runs it as its Yosys netlist on the kit's transistor-level sg13g2 cells.
 ## Results
 
 All figures are from the schematic (xschem netlists of the leaves, kit models, estimated wire
-loads), from one `signoff run signoff/firn_hold.toml` made on 2026-12-22 (the wake row at fast
-was rerun alone after a change to the start values). Nothing here is from an extracted layout or from the model, which are not built.
+loads), from the `signoff run signoff/firn_hold.toml` of `.ci/run` on a clean clone, made on
+2026-12-22. Nothing here is from an extracted layout or from the model, which are not built.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typical (level error) | 30 mV max | 15.3 mV | sim, typical |
-| function (level error) | 30 mV max | 15.3 / 12.1 / 21.5 mV | sim, typical / slow / fast |
-| gain | 1.97 to 2.03 | 2.006 / 2.006 / 2.001 | sim, typical / slow / fast |
-| settling to 0.1% | 200 ns max | 177 / 167 / 193 ns | sim, typical / slow / fast |
-| wake | 2 us max | 1.29 / 1.29 / 1.29 us (row 1 common mode 0.592 / 0.598 / 0.580 V) | wake, typical / slow / fast |
-| test step VT1 error | 3% | +0.15 / +0.14 / +0.16 %, both bus starts | testmode, typical / slow / fast |
-| test step VT2 error | 3% | -0.05 / -0.05 / -0.07 % | testmode, typical / slow / fast |
+| function_typical (level error) | 30 mV max | 17.8 mV | sim, typical |
+| function (level error) | 30 mV max | 17.8 / 15.1 / 21.3 mV | sim, typical / slow / fast |
+| gain | 1.97 to 2.03 | 2.005 / 2.005 / 2.002 | sim, typical / slow / fast |
+| settling to 0.1% | 200 ns max | 176 / 168 / 191 ns | sim, typical / slow / fast |
+| wake | 2 us max | 1.29 us at each corner | wake, typical / slow / fast |
+| test step VT1 error | 3% | -0.26 / -0.49 / +0.16 %, worst of both bus starts | testmode, typical / slow / fast |
+| test step VT2 error | 3% | -0.25 / -0.37 / -0.15 % | testmode, typical / slow / fast |
 | sleep current | 2 uA max at fast | 1.34 uA | sleep, fast |
 | loop phase margin | 60 deg min | 76.2 / 76.1 / 76.0 deg | stability, typical / slow / fast |
 | CM phase margin | 45 deg min | 79.4 / 78.7 / 80.1 deg | stability, typical / slow / fast |
 | input noise (stretch) | 350 uV max | 263 / 234 / 298 uV, an estimate from .noise | noise, typical / slow / fast |
-| pedestal | 5 mV max | 5.33 mV (abs(mean) + 3 sigma, 28 of 30 samples), not met | pedestal, typical, 30 samples |
+| pedestal | 5 mV max | 5.58 mV (abs(mean) + 3 sigma over the 28 of 30 samples that ran), not met | pedestal, typical, 30 samples |
 
 Rows not met or not yet run at every corner, and the parts not built yet (the Python model,
 the sequencer's flow, the layout of sampling_core, the planted faults, the VDDL-good
@@ -77,5 +77,6 @@ whatever the rows above it say, is not. It also needs xschem, ngspice 45 with th
 SG13G2 kit under $PDK_ROOT, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, and make.
 `.ci/run` installs the packages and calls `make check`.
 
-CI time: see the last line of `.ci/run`'s output ("make check took N s"); the run on this
-machine (2 cores) is recorded below.
+CI time: `.ci/run` prints "make check took N s" last. On 2026-12-22, on a clean clone with an
+empty HOME on this machine (2 cores), make check took 634 s and `.ci/run` 10 min 38 s in all;
+it ended SIGNOFF OPEN, with the rows of signoff/pending open.
