@@ -16,7 +16,8 @@
 * VSS on both plates, while the clamps hold the sense capacitors.
 .include benches/wake_charge.spice
 
-* clock and control pins: reset into sleep, SLEEP falls at 310 ns, clear of the 300 ns clock edge, full-scale rows follow
+* clock and control pins: reset into sleep, SLEEP falls at 310 ns (clear of the 300 ns
+* clock edge), full-scale rows follow
 venable enable 0 {vddl}
 vreset reset_source 0 pwl(0 0 110n 0 111n {vddl})
 xr_reset reset_source rst_n 0 source_r

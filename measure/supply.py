@@ -9,7 +9,7 @@ from measure.rows import sample_falls
 from measure.waves import MeasurementError, load
 
 NAMES = ["vdd", "vddl", "i_vdd", "i_vddl", "sample"]
-SLEEP_WINDOW = 0.5e-6   # ten clock cycles, from 0.5 us on, where the current has settled
+SLEEP_WINDOW = 0.5e-6   # the last ten clock cycles of the run, where the current has settled
 
 
 def average(time, signal, start, end):
