@@ -1,7 +1,7 @@
 * firn-hold bench parts
 
 * Pixel source follower with row select. The floating diffusion is set through two
-* sg13_hv PMOS switches, one reset switch closed while AZ is high and one transfer
+* sg13_hv PMOS switches, one reset switch closed while PIXEL_RESET is high and one transfer
 * switch closed while TX is high, so the column moves on the sequencer's own edges.
 * PMOS switches are used because the diffusion sits at 1.3 to 1.9 V, where an NMOS
 * with a 3.0 V gate barely conducts at the slow corner. The diffusion holds 0.2 pF, the
@@ -55,13 +55,13 @@ xselect source VDD column VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 xsink column BIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
 .ends
 
-* Pixel column as the stage sees it: column load, pixel, its row drivers from AZ and TX,
-* and the two diffusion levels servoed from the column targets
-.subckt pixel_column COL TARGET_RESET TARGET_SIGNAL AZ TX VDD VDDL VSS
+* Pixel column as the stage sees it: column load, pixel, its row drivers from PIXEL_RESET
+* and TX, and the two diffusion levels servoed from the column targets
+.subckt pixel_column COL TARGET_RESET TARGET_SIGNAL PIXEL_RESET TX VDD VDDL VSS
 xbias bias VDD VSS column_bias
 xservo_reset level_reset TARGET_RESET bias VDD VSS level_servo
 xservo_signal level_signal TARGET_SIGNAL bias VDD VSS level_servo
-xbuf_reset reset_l AZ VDDL VSS sg13g2_buf_1
+xbuf_reset reset_l PIXEL_RESET VDDL VSS sg13g2_buf_1
 xbuf_tx tx_l TX VDDL VSS sg13g2_buf_1
 xls_reset reset_l reset_q reset_b VDD VDDL VSS level_shifter
 xls_tx tx_l tx_q tx_b VDD VDDL VSS level_shifter
@@ -88,4 +88,14 @@ vt2_source vt2_source VSS 0.30
 xr_vt2 vt2_source VT2 VSS source_r
 xbus_p TBUSP VSS cap_cmim w=36.4e-6 l=36.4e-6 m=1
 xbus_n TBUSN VSS cap_cmim w=36.4e-6 l=36.4e-6 m=1
+.ends
+
+* Stage as every bench loads it: references, reference current, bus wires and column ADC
+.subckt loaded_stage COL OUTP OUTN HOLD_P HOLD_N TBUSP TBUSN VT1 VT2 AZ CMR1 CMR2 PD CLAMP TBUS TPRE
++ TGND TV1 TV2 SAMPLE VDD VDDL VDDB VDDLB VSS
+xstage COL vref vcm iref VT1 VT2 OUTP OUTN TBUSP TBUSN AZ CMR1 CMR2 PD CLAMP TBUS TPRE TGND TV1 TV2
++ VDD VDDL VSS firn_hold_stage
+xreferences vref vcm VT1 VT2 TBUSP TBUSN VSS references
+iref VDDB iref 10u
+xadc OUTP OUTN HOLD_P HOLD_N SAMPLE VDDLB VSS column_adc
 .ends

@@ -1,15 +1,5 @@
 * firn-hold pedestal bench
-.include sg13g2_stdcell.spice
-.include build/sampling_core.spice
-.include build/amplifier.spice
-.include build/bias.spice
-.include build/level_shifter.spice
-.include build/test_network.spice
-.include spice/firn_hold.spice
-.include spice/sequencer_cosim.spice
-.include benches/bench_parts.spice
 .include benches/stage_fixture.spice
-.model seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 .options method=gear reltol=1e-4
 
 * clock and control pins: reset, then straight into wake and two zero-input rows
@@ -22,12 +12,12 @@ xr_start start_source start 0 source_r
 vtest test 0 0
 
 * sequencer in d_cosim
-xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 tx sample ready vddlb 0
-+ sequencer_cosim
+xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 pixel_reset tx
++ sample ready vddlb 0 sequencer_cosim
 
 * pixel column at 0.55 V in both samples
 vtarget target 0 0.55
-xcolumn col target target az tx vddb vddlb 0 pixel_column
+xcolumn col target target pixel_reset tx vddb vddlb 0 pixel_column
 
 .control
 set num_threads=1

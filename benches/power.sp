@@ -1,12 +1,4 @@
 * firn-hold power bench
-.include sg13g2_stdcell.spice
-.include build/sampling_core.spice
-.include build/amplifier.spice
-.include build/bias.spice
-.include build/level_shifter.spice
-.include build/test_network.spice
-.include spice/firn_hold.spice
-.include benches/bench_parts.spice
 .include benches/stage_fixture.spice
 .options method=gear reltol=1e-3
 .include build/sequencer_gates.spice
@@ -21,13 +13,13 @@ xr_start start_source start 0 source_r
 vtest test 0 0
 
 * sequencer on kit gates, from the stage's own VDDL
-xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 tx sample ready vddl 0
-+ sequencer
+xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 pixel_reset tx
++ sample ready vddl 0 sequencer
 
 * pixel column, full scale in every row
 vtarget_reset target_reset 0 0.75
 vtarget_signal target_signal 0 0.45
-xcolumn col target_reset target_signal az tx vddb vddlb 0 pixel_column
+xcolumn col target_reset target_signal pixel_reset tx vddb vddlb 0 pixel_column
 
 .control
 set num_threads=1

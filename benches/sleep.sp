@@ -1,12 +1,4 @@
 * firn-hold sleep bench
-.include sg13g2_stdcell.spice
-.include build/sampling_core.spice
-.include build/amplifier.spice
-.include build/bias.spice
-.include build/level_shifter.spice
-.include build/test_network.spice
-.include spice/firn_hold.spice
-.include benches/bench_parts.spice
 .include benches/stage_fixture.spice
 .options method=gear reltol=1e-3
 .include build/sequencer_gates.spice
@@ -22,12 +14,12 @@ xr_start start_source start 0 source_r
 vtest test 0 0
 
 * sequencer on kit gates, from the stage's own VDDL
-xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 tx sample ready vddl 0
-+ sequencer
+xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 pixel_reset tx
++ sample ready vddl 0 sequencer
 
 * pixel column held at 0.55 V
 vtarget target 0 0.55
-xcolumn col target target az tx vddb vddlb 0 pixel_column
+xcolumn col target target pixel_reset tx vddb vddlb 0 pixel_column
 
 .control
 set num_threads=1

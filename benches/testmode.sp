@@ -1,26 +1,15 @@
 * firn-hold testmode bench
-.include sg13g2_stdcell.spice
-.include build/sampling_core.spice
-.include build/amplifier.spice
-.include build/bias.spice
-.include build/level_shifter.spice
-.include build/test_network.spice
-.include spice/firn_hold.spice
-.include spice/sequencer_cosim.spice
-.include benches/bench_parts.spice
 .include benches/stage_fixture.spice
-.model seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 .options method=gear reltol=1e-3
 
 * Two stages on the same phases: the fixture's stage with its bus wires starting at 0 V,
 * and a second one whose bus wires start at 1.32 V. They share only the sequencer, the
 * clock and the rails. d_cosim cannot be restarted, so one run holds both starts.
+xbench_high col_high outp_high outn_high hold_p_high hold_n_high tbusp_high tbusn_high vt1_high
++ vt2_high az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 sample vdd vddl vddb vddlb 0 loaded_stage
 .ic v(tbusp)=0 v(tbusn)=0 v(col)=0 v(tbusp_high)=1.32 v(tbusn_high)=1.32 v(col_high)=0
-xstage_high col_high vref_high vcm_high iref_high vt1_high vt2_high outp_high outn_high
-+ tbusp_high tbusn_high az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 vdd vddl 0 firn_hold_stage
-xreferences_high vref_high vcm_high vt1_high vt2_high tbusp_high tbusn_high 0 references
-iref_high vddb iref_high 10u
-xadc_high outp_high outn_high hold_p_high hold_n_high sample vddlb 0 column_adc
+.ic v(outp_high)=0.6 v(outn_high)=0.6 v(xbench_high.xstage.xamp.cmc)=0.59
++ v(xbench_high.xstage.xamp.cmg)=0.59 v(xbench_high.xstage.inp)=0.6 v(xbench_high.xstage.inn)=0.6
 
 * clock and control pins: reset, wake and test rows
 venable enable 0 {vddl}
@@ -33,8 +22,8 @@ vtest_source test_source 0 {vddl}
 xr_test test_source test 0 source_r
 
 * sequencer in d_cosim
-xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 tx sample ready vddlb 0
-+ sequencer_cosim
+xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 pixel_reset tx
++ sample ready vddlb 0 sequencer_cosim
 
 * No sensor is attached: only the column wire stays on COL.
 cwire col 0 1p

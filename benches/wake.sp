@@ -1,15 +1,5 @@
 * firn-hold wake bench
-.include sg13g2_stdcell.spice
-.include build/sampling_core.spice
-.include build/amplifier.spice
-.include build/bias.spice
-.include build/level_shifter.spice
-.include build/test_network.spice
-.include spice/firn_hold.spice
-.include spice/sequencer_cosim.spice
-.include benches/bench_parts.spice
 .include benches/stage_fixture.spice
-.model seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 .options method=gear reltol=1e-4
 
 * Stored charge of a long sleep: the floating CMFB refresh capacitors have leaked to
@@ -28,13 +18,13 @@ xr_start start_source start 0 source_r
 vtest test 0 0
 
 * sequencer in d_cosim
-xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 tx sample ready vddlb 0
-+ sequencer_cosim
+xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 pixel_reset tx
++ sample ready vddlb 0 sequencer_cosim
 
 * pixel column, full scale in every row
 vtarget_reset target_reset 0 0.75
 vtarget_signal target_signal 0 0.45
-xcolumn col target_reset target_signal az tx vddb vddlb 0 pixel_column
+xcolumn col target_reset target_signal pixel_reset tx vddb vddlb 0 pixel_column
 
 .control
 set num_threads=1

@@ -18,6 +18,7 @@ module sequencer (
   output logic tgnd,
   output logic tv1,
   output logic tv2,
+  output logic pixel_reset,
   output logic tx,
   output logic sample,
   output logic ready
@@ -144,7 +145,7 @@ module sequencer (
 
   // Decode the outputs of the next cycle
   logic az_next, cmr1_next, cmr2_next, pd_next, clamp_next, tpre_next;
-  logic tgnd_next, tv1_next, tv2_next, tx_next, sample_next, ready_next;
+  logic tgnd_next, tv1_next, tv2_next, pixel_reset_next, tx_next, sample_next, ready_next;
   logic [4:0] next_last;
   logic vt_row;
 
@@ -159,6 +160,7 @@ module sequencer (
     tgnd_next = 1'b1;
     tv1_next = 1'b0;
     tv2_next = 1'b0;
+    pixel_reset_next = !test_active_next;
     tx_next = 1'b0;
     sample_next = 1'b0;
     ready_next = 1'b1;
@@ -186,6 +188,10 @@ module sequencer (
         sample_next = (count_next >= 5'd4 && count_next < next_last);
         tx_next = !test_active_next && count_next == 5'd7;
 
+        // Release the pixel two cycles before AZ opens, so that its reset switch's
+        // kick is on the column before the reset level is stored
+        pixel_reset_next = !test_active_next && count_next <= 5'd3;
+
         // Test voltage with a guard cycle at each end
         if (vt_row) begin
           tgnd_next = (count_next >= 5'd8);
@@ -210,6 +216,7 @@ module sequencer (
       tgnd <= 1'b1;
       tv1 <= 1'b0;
       tv2 <= 1'b0;
+      pixel_reset <= 1'b1;
       tx <= 1'b0;
       sample <= 1'b0;
       ready <= 1'b0;
@@ -224,6 +231,7 @@ module sequencer (
       tgnd <= tgnd_next;
       tv1 <= tv1_next;
       tv2 <= tv2_next;
+      pixel_reset <= pixel_reset_next;
       tx <= tx_next;
       sample <= sample_next;
       ready <= ready_next;

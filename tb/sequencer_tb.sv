@@ -11,13 +11,14 @@ module sequencer_tb;
   logic sleep = 1'b1;
   logic start = 1'b0;
   logic test = 1'b0;
-  logic az, cmr1, cmr2, pd, clamp, tbus, tpre, tgnd, tv1, tv2, tx, sample, ready;
+  logic az, cmr1, cmr2, pd, clamp, tbus, tpre, tgnd, tv1, tv2, pixel_reset, tx, sample, ready;
 
   sequencer dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
-  wire [12:0] outputs = {az, cmr1, cmr2, pd, clamp, tbus, tpre, tgnd, tv1, tv2, tx, sample, ready};
+  wire [13:0] outputs = {az, cmr1, cmr2, pd, clamp, tbus, tpre, tgnd, tv1, tv2, pixel_reset, tx, sample,
+                        ready};
 
   function automatic string output_name(input int index);
     case (index)
@@ -31,8 +32,9 @@ module sequencer_tb;
       7: return "tgnd";
       8: return "tv1";
       9: return "tv2";
-      10: return "tx";
-      11: return "sample";
+      10: return "pixel_reset";
+      11: return "tx";
+      12: return "sample";
       default: return "ready";
     endcase
   endfunction
@@ -52,6 +54,7 @@ module sequencer_tb;
   localparam string ROW_CMR1 = "000000011111";
   localparam string ROW_SAMPLE = "000011111110";
   localparam string ROW_TX = "000000010000";
+  localparam string ROW_PIXEL_RESET = "111100000000";
   localparam string TEST_AZ = "11111100000000000000000";
   localparam string TEST_CMR2 = "01111100000000000000000";
   localparam string TEST_CMR1 = "00000001111111111111111";
@@ -69,17 +72,18 @@ module sequencer_tb;
   bit test_on;
   bit bus;
   bit [1:0] sync;
-  logic [12:0] expected;
+  logic [13:0] expected;
 
   function automatic bit at(input string pattern, input int index);
     return pattern[index] == "1";
   endfunction
 
   // Expected outputs of the current reference cycle
-  function automatic logic [12:0] decode(input logic previous_cmr1);
-    bit e_az, e_cmr1, e_cmr2, e_pd, e_clamp, e_tpre, e_tgnd, e_tv1, e_tv2, e_tx, e_sample, e_ready;
+  function automatic logic [13:0] decode(input logic previous_cmr1);
+    bit e_az, e_cmr1, e_cmr2, e_pd, e_clamp, e_tpre, e_tgnd, e_tv1, e_tv2, e_pixel_reset, e_tx, e_sample,
+        e_ready;
     e_az = 1; e_cmr1 = 0; e_cmr2 = !previous_cmr1; e_pd = 0; e_clamp = 0; e_tpre = 0;
-    e_tgnd = 1; e_tv1 = 0; e_tv2 = 0; e_tx = 0; e_sample = 0; e_ready = 1;
+    e_tgnd = 1; e_tv1 = 0; e_tv2 = 0; e_pixel_reset = !test_on; e_tx = 0; e_sample = 0; e_ready = 1;
     case (phase)
       OFF: begin e_pd = 1; e_clamp = 1; e_cmr2 = 0; e_ready = 0; end
       WAKING: begin e_clamp = 1; e_cmr2 = 0; e_ready = 0; end
@@ -91,6 +95,7 @@ module sequencer_tb;
           e_cmr2 = at(ROW_CMR2, cycle);
           e_sample = at(ROW_SAMPLE, cycle);
           e_tx = at(ROW_TX, cycle);
+          e_pixel_reset = at(ROW_PIXEL_RESET, cycle);
         end else begin
           e_az = at(TEST_AZ, cycle);
           e_cmr1 = at(TEST_CMR1, cycle);
@@ -102,7 +107,8 @@ module sequencer_tb;
         end
       default: ;
     endcase
-    return {e_az, e_cmr1, e_cmr2, e_pd, e_clamp, bus, e_tpre, e_tgnd, e_tv1, e_tv2, e_tx, e_sample, e_ready};
+    return {e_az, e_cmr1, e_cmr2, e_pd, e_clamp, bus, e_tpre, e_tgnd, e_tv1, e_tv2, e_pixel_reset, e_tx,
+            e_sample, e_ready};
   endfunction
 
   // Step the reference on every clock, gated or not
@@ -146,7 +152,7 @@ module sequencer_tb;
         cycle++;
         if (phase == IN_ROW && test_on && cycle == 1) bus = 1;
       end
-      expected = decode(expected[11]);
+      expected = decode(expected[12]);
     end
   end
 
@@ -156,10 +162,10 @@ module sequencer_tb;
       unknown_outputs++;
       $display("  UNKNOWN %t: outputs %b", $realtime, outputs);
     end else if (outputs !== expected) begin
-      for (int i = 0; i < 13; i++)
-        if (outputs[12 - i] !== expected[12 - i])
+      for (int i = 0; i < 14; i++)
+        if (outputs[13 - i] !== expected[13 - i])
           fail($sformatf("%s is %b, expected %b (phase %s, cycle %0d)", output_name(i),
-                         outputs[12 - i], expected[12 - i], phase.name(), cycle));
+                         outputs[13 - i], expected[13 - i], phase.name(), cycle));
     end
   end
 
@@ -167,13 +173,13 @@ module sequencer_tb;
   realtime last_rise = 0;
   always @(posedge clk) last_rise = $realtime;
 
-  for (genvar i = 0; i < 13; i++) begin : edge_check
+  for (genvar i = 0; i < 14; i++) begin : edge_check
     realtime last_change = -1;
     always @(outputs[i]) begin
       if (rst_n === 1'b1 && $realtime != last_rise)
-        fail($sformatf("%s moved off the clock edge", output_name(12 - i)));
+        fail($sformatf("%s moved off the clock edge", output_name(13 - i)));
       if ($realtime == last_change && $realtime > 0)
-        fail($sformatf("%s glitched", output_name(12 - i)));
+        fail($sformatf("%s glitched", output_name(13 - i)));
       last_change = $realtime;
     end
   end
@@ -185,6 +191,8 @@ module sequencer_tb;
     if (cmr1 && cmr2) fail("cmr1 and cmr2 overlap");
     if (tpre && tbus) fail("tpre and tbus overlap");
     if (tx && test_on) fail("tx high in test mode");
+    if (pixel_reset && test_on) fail("pixel_reset high in test mode");
+    if (pixel_reset && !az) fail("pixel_reset high with AZ open");
   end
 
   // Count gated clock edges and events
@@ -255,7 +263,7 @@ module sequencer_tb;
     $display("sequencer_tb: reset");
     rst_n = 1'b0;
     #1 check_known("reset");
-    if (outputs !== 13'b1_0_0_1_1_0_0_1_0_0_0_0_0)
+    if (outputs !== 14'b1_0_0_1_1_0_0_1_0_0_1_0_0_0)
       fail($sformatf("reset outputs %b", outputs));
     cycles(3);
     check_known("reset");
