@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist rtl sequencer-test sim mc testmode check test layout model datasheet clean
+.PHONY: all netlist rtl sequencer-test sim mc testmode crossings check test layout model datasheet clean
 
 all: netlist rtl
 
@@ -59,6 +59,14 @@ mc: netlist rtl
 
 testmode: netlist rtl
 	signoff sim $(CONFIG) testmode --corner $(CORNER) $(AT)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := fast_hot_low,fast_cold_high,typical_cold,typical_hot,slow_bcs,fast_wcs
+CROSSING_BENCHES := stability level_shifter sim
+
+crossings: netlist rtl
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --out build/signoff/crossings $(if $(JOBS),-j $(JOBS))
 
 test:
 	python3 -m pytest -q tests

@@ -1,6 +1,6 @@
 * firn-hold power bench
 .include benches/stage_fixture.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .include build/sequencer_gates.spice
 
 * clock and control pins: reset, wake and two rows; power is taken over the whole second row
