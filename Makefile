@@ -6,10 +6,11 @@ SAMPLES ?= 200
 CONFIG := signoff/firn_hold.toml
 LEAVES := sampling_core amplifier bias level_shifter test_network
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist rtl sequencer-test sim mc testmode check test layout model datasheet clean
+.PHONY: all netlist rtl sequencer-test sim mc testmode check test layout layout-png model datasheet clean
 
 all: netlist rtl
 
@@ -63,12 +64,28 @@ testmode: netlist rtl
 test:
 	python3 -m pytest -q tests
 
-check: netlist rtl test sequencer-test
+# sampling_core drawn by the PDK's own Magic device generators
+build/sampling_core.gds: layout/sampling_core.tcl
+	@mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# DRC, LVS, extraction and the ratio row, then the stage on the extracted core
+layout: netlist rtl build/sampling_core.gds
+	signoff run signoff/sampling_core.toml
+	signoff sim $(CONFIG) sim --corner $(CORNER) $(AT)
+
+# picture of the built layout for the docs
+layout-png: build/sampling_core.gds
+	klayout -zz -r doc/layout_png.py
+
+check: netlist rtl build/sampling_core.gds test sequencer-test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

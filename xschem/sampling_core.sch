@@ -10,6 +10,7 @@ T {Cf, 2 units: 0.5 pF sets the gain with Cs} 400 -120 0 0 0.2 0.2 {}
 T {Ct, 2 units: test step VT x Ct/Cf} 600 -120 0 0 0.2 0.2 {}
 T {top plate (PLUS) on the summing node, bottom plate on the driven side} 0 -90 0 0 0.2 0.2 {}
 T {AZ switch 1/0.45: Ron about 2 k, 5 tau well inside one reset cycle} 900 -120 0 0 0.2 0.2 {}
+T {20 dummy units ring the array in the layout, both plates on VSS} 0 330 0 0 0.2 0.2 {}
 T {dummy 0.5/0.45, half width: takes back the half channel charge the switch leaves on the summing node} 900 -90 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=COL}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=VREF}
@@ -89,3 +90,63 @@ C {lab_pin.sym} 1120 170 0 1 {name=l45 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1080 200 0 0 {name=l46 sig_type=std_logic lab=AZ_B}
 C {lab_pin.sym} 1120 230 0 1 {name=l47 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1120 200 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C17 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 370 0 0 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 430 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C18 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 370 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 430 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=C19 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 370 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 430 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=C20 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 370 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 430 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=C21 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 370 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 430 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 500 400 0 0 {name=C22 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 370 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 430 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C23 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 370 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 430 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 700 400 0 0 {name=C24 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 370 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 430 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C25 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 370 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 430 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=C26 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 370 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 430 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C27 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 630 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=C28 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 570 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 630 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=C29 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 570 0 0 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 630 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C30 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 570 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 630 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=C31 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 570 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 630 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=C32 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 570 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 630 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C33 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 570 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 630 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=C34 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 570 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 630 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=C35 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 570 0 0 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 630 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=C36 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 570 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 630 0 0 {name=l88 sig_type=std_logic lab=VSS}
