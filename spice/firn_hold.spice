@@ -4,6 +4,12 @@
 * They are parasitics of the nets between leaves, not components, so they are plain
 * capacitors. A leaf loses its loads here once it is drawn and extracted.
 
+* sampling_core is drawn, and its extraction carries the summing nodes and CTB, so their
+* loads are gone. The outputs and COL keep theirs for the wiring outside the core, and the
+* extraction adds the core's own trunks (about 25 fF on each output). About 10 fF of the
+* 15 fF once estimated for each AZ phase is now the core's extracted gate line, so 5 fF
+* stays for the route from the shifter to the core.
+
 .subckt firn_hold_stage COL VREF VCM IREF VT1 VT2 OUTP OUTN TBUSP TBUSN
 + AZ CMR1 CMR2 PD CLAMP TBUS TPRE TGND TV1 TV2 VDD VDDL VSS
 
@@ -40,11 +46,6 @@ xamp inp inn OUTP OUTN VCM vcmb vbp vbpc vbnc vbn cmr1_h cmr1_hb cmr2_h cmr2_hb 
 xbias IREF vbp vbpc vbnc vbn vcmb pd_h pd_hb VDD VSS bias
 xtest ctb COL VREF OUTP OUTN TBUSP TBUSN VCM VT1 VT2 tgnd_h tv1_h tv2_h tbus_h tpre_h VSS test_network
 
-* summing nodes, kept short and matched
-cw_inn inn VSS 4f
-cw_inp inp VSS 4f
-cw_ctb ctb VSS 4f
-
 * outputs to core, test network and ADC pins
 cw_outp OUTP VSS 30f
 cw_outn OUTN VSS 30f
@@ -58,8 +59,8 @@ cw_vbn vbn VSS 20f
 cw_vcmb vcmb VSS 20f
 
 * shifted phases to their switches
-cw_az az_h VSS 15f
-cw_az_b az_hb VSS 15f
+cw_az az_h VSS 5f
+cw_az_b az_hb VSS 5f
 cw_cmr1 cmr1_h VSS 10f
 cw_cmr1_b cmr1_hb VSS 10f
 cw_cmr2 cmr2_h VSS 10f
