@@ -29,30 +29,30 @@ set num_threads=1
 save col outp vref outn i(vinn) i(vinp)
 tran 0.02n 400n
 
-* charge into each held node across each step, and the step itself
+* integrate the charge into each held node across each step, and read the step
 meas tran q_col integ i(vinn) from=15n to=80n
 meas tran q_outp integ i(vinn) from=115n to=180n
 meas tran q_vref integ i(vinp) from=215n to=280n
 meas tran q_outn integ i(vinp) from=315n to=380n
-meas tran dv_col0 find v(col) at=15n
-meas tran dv_col1 find v(col) at=80n
-meas tran dv_outp0 find v(outp) at=115n
-meas tran dv_outp1 find v(outp) at=180n
-meas tran dv_vref0 find v(vref) at=215n
-meas tran dv_vref1 find v(vref) at=280n
-meas tran dv_outn0 find v(outn) at=315n
-meas tran dv_outn1 find v(outn) at=380n
+meas tran col_before find v(col) at=15n
+meas tran col_after find v(col) at=80n
+meas tran outp_before find v(outp) at=115n
+meas tran outp_after find v(outp) at=180n
+meas tran vref_before find v(vref) at=215n
+meas tran vref_after find v(vref) at=280n
+meas tran outn_before find v(outn) at=315n
+meas tran outn_after find v(outn) at=380n
 
-* Cs/Cf of each side from charge over step
-let cs_n = q_col / (dv_col1 - dv_col0)
-let cf_n = q_outp / (dv_outp1 - dv_outp0)
-let cs_p = q_vref / (dv_vref1 - dv_vref0)
-let cf_p = q_outn / (dv_outn1 - dv_outn0)
+* divide charge by step for each group, then Cs by Cf on each side
+let cs_n = q_col / (col_after - col_before)
+let cf_n = q_outp / (outp_after - outp_before)
+let cs_p = q_vref / (vref_after - vref_before)
+let cf_p = q_outn / (outn_after - outn_before)
 let cs_cf_inn = cs_n / cf_n
 let cs_cf_inp = cs_p / cf_p
 print cs_n cf_n cs_p cf_p
 
-* one figure name for both sides, so the ratio row judges each
+* print both sides under one figure name, so the ratio row judges each
 let cs_cf = cs_cf_inn
 print cs_cf
 let cs_cf = cs_cf_inp

@@ -90,3 +90,61 @@ point. Before the sequencer's reset reaches the stage, every phase is low, the C
 open and the outputs have no defined level. The stage fixture now gives the outputs, the
 CMFB control node and the summing nodes start values for the operating point only; the
 wake bench at fast then runs (1.29 us).
+
+Guard ring drawn in the thick-oxide tap layers
+----------------------------------------------
+
+The first guard ring round the AZ switches and their dummies was drawn in the sg13_hv tap
+layers, as the PDK's generator draws the ring of a single device. Magic then wrote a
+ThickGateOx strip only as wide as the ring on each side, and the PDK's KLayout deck found
+five TGO.f errors (0.86 um minimum width). The ring is now a plain p+ substrate tap, and
+each transistor keeps the thick-oxide marker that its generator draws.
+
+Metal spacing at the switch gates
+---------------------------------
+
+The gate lines of the switches first met the generators' bottom gate contacts with 0.4 um
+Metal2 stubs, which came within 0.12 um of the source and drain pads (16 M2.b errors). The
+stubs now have the gate pad's own 0.23 um width. The AZ and AZ_B lines on Metal3 were
+0.2 um apart (M3.b) and are now 0.4 um apart.
+
+Layout script stopped at the first pin
+--------------------------------------
+
+A procedure named port in layout/sampling_core.tcl replaced Magic's own port command, so
+the script failed at the first label and wrote no GDS. The procedure is now named pin.
+
+Output wiring of the extracted core
+-----------------------------------
+
+The first drawn core took the output trunks up the array's two sides, about 190 um of
+wire from each switch drain to its two Cf units. Each output carried 42 fF of the core's
+own wiring, and the sim bench at typical settled in 184.5 ns on the extracted core against
+176.0 ns on the schematic. The trunks now rise under the two middle columns straight from
+the drains, each output carries 25 fF, and settling at typical is 182.6 ns. The extracted
+core still costs 4 to 9 ns of settling against the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic core
+     - Extracted core
+   * - typical
+     - 176.0 ns
+     - 182.6 ns
+   * - fast
+     - 189.7 ns
+     - 197.0 ns
+   * - slow
+     - 167.3 ns
+     - 171.3 ns
+   * - slow_hot
+     - 218.6 ns
+     - 227.7 ns
+
+Both columns are sim bench runs of 2026-12-22 with the same stage netlist (the core's own
+wire loads removed). At slow_hot the stage's operating point fails on the schematic too,
+and ngspice falls back to a transient operating point. The settling limit of 200 ns is
+missed there, at 227.7 ns with the core extracted, and the 170 ns budget for
+settling (firn-hold architecture, Budgets) is missed at typical and fast.
