@@ -3,10 +3,10 @@
 # Units sit on an 18 um pitch, so every channel between plates is 3.94 um of Metal5
 # and 5.54 um of TopMetal1, wide enough for a TopMetal1 strap with its spacing.
 set pitch 18.0
-set ys -60.0
+set switch_y -60.0
 
-# bottom-plate net of each active unit, top row first; the left-hand side (COL, OUTP,
-# CTB) is INN's and the mirror image (VREF, OUTN, VSS) is INP's
+# bottom-plate net of each active unit, top row first (COL, OUTP and CTB units are on
+# INN, VREF, OUTN and VSS units on INP)
 set plan {
     {VREF OUTN OUTP COL}
     {VSS VREF COL CTB}
@@ -23,8 +23,8 @@ set slots {
 }
 set trunk {COL -49 CTB -45 OUTP -9 OUTN 9 VSS 45 VREF 49}
 
-proc xc {i} { expr {($i - 1.5) * $::pitch} }
-proc yc {j} { expr {($j - 1.5) * $::pitch} }
+proc column_x {i} { expr {($i - 1.5) * $::pitch} }
+proc row_y {j} { expr {($j - 1.5) * $::pitch} }
 
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -71,7 +71,7 @@ for {set j 0} {$j < 4} {incr j} {
     set row [lindex $plan [expr {3 - $j}]]
     for {set i 0} {$i < 4} {incr i} {
         set net [lindex $row $i]
-        place $unit C[dict get $number $net] [xc $i] [yc $j]
+        place $unit C[dict get $number $net] [column_x $i] [row_y $j]
         dict incr number $net
     }
 }
@@ -81,7 +81,7 @@ set count 17
 for {set j -1} {$j < 5} {incr j} {
     for {set i -1} {$i < 5} {incr i} {
         if {$i >= 0 && $i < 4 && $j >= 0 && $j < 4} continue
-        place $unit C$count [xc $i] [yc $j]
+        place $unit C$count [column_x $i] [row_y $j]
         incr count
     }
 }
@@ -90,24 +90,24 @@ for {set j -1} {$j < 5} {incr j} {
 set half [expr {$pitch / 2.0}]
 set ring {}
 for {set i -1} {$i < 4} {incr i} {
-    lappend ring [list [expr {[xc $i] + $half}] [yc -1] h] [list [expr {[xc $i] + $half}] [yc 4] h]
+    lappend ring [list [expr {[column_x $i] + $half}] [row_y -1] h] [list [expr {[column_x $i] + $half}] [row_y 4] h]
 }
 for {set j -1} {$j < 4} {incr j} {
-    lappend ring [list [xc -1] [expr {[yc $j] + $half}] v] [list [xc 4] [expr {[yc $j] + $half}] v]
+    lappend ring [list [column_x -1] [expr {[row_y $j] + $half}] v] [list [column_x 4] [expr {[row_y $j] + $half}] v]
 }
 foreach channel $ring {
     lassign $channel x y direction
     # The two bottom channels at +-pitch carry the summing nodes out, so they get no
     # TopMetal1 strap.
-    set exit [expr {$direction eq "h" && $y < 0 && abs(abs($x) - $pitch) < 0.1}]
+    set opening [expr {$direction eq "h" && $y < 0 && abs(abs($x) - $pitch) < 0.1}]
     if {$direction eq "h"} {
         rect m5 [expr {$x - $half + 6.5}] [expr {$y - 2}] [expr {$x + $half - 6.5}] [expr {$y + 2}]
-        if {!$exit} { rect m6 [expr {$x - $half + 5.7}] [expr {$y - 2}] [expr {$x + $half - 5.7}] [expr {$y + 2}] }
+        if {!$opening} { rect m6 [expr {$x - $half + 5.7}] [expr {$y - 2}] [expr {$x + $half - 5.7}] [expr {$y + 2}] }
     } else {
         rect m5 [expr {$x - 2}] [expr {$y - $half + 6.5}] [expr {$x + 2}] [expr {$y + $half - 6.5}]
         rect m6 [expr {$x - 2}] [expr {$y - $half + 5.7}] [expr {$x + 2}] [expr {$y + $half - 5.7}]
     }
-    if {!$exit} { square via5 $x $y 0.62 }
+    if {!$opening} { square via5 $x $y 0.62 }
 }
 
 # join the four top plates of each quadrant with one patch
@@ -127,9 +127,9 @@ square via6 4.5 -5 1.9
 
 # run the summing nodes down to the switches over Metal5 shields on VSS
 foreach x [list -$pitch $pitch] {
-    rect m5 [expr {$x - 1.25}] [yc -1] [expr {$x + 1.25}] -$pitch
-    rect m6 [expr {$x - 1}] [expr {$ys + 2}] [expr {$x + 1}] -$pitch
-    stack $x [expr {$ys + 2.6}] 2 6
+    rect m5 [expr {$x - 1.25}] [row_y -1] [expr {$x + 1.25}] -$pitch
+    rect m6 [expr {$x - 1}] [expr {$switch_y + 2}] [expr {$x + 1}] -$pitch
+    stack $x [expr {$switch_y + 2.6}] 2 6
 }
 
 # collect the bottom plates on Metal4 buses under each row and Metal3 trunks
@@ -139,74 +139,74 @@ for {set j 0} {$j < 4} {incr j} {
     set slot [lindex $slots [expr {3 - $j}]]
     for {set i 0} {$i < 4} {incr i} {
         set net [lindex $row $i]
-        set x [xc $i]
-        set y [expr {[yc $j] + [dict get $slot $net]}]
-        set xt [dict get $trunk $net]
-        rect m4 [expr {min($x, $xt) - 0.25}] [expr {$y - 0.25}] [expr {max($x, $xt) + 0.25}] [expr {$y + 0.25}]
+        set x [column_x $i]
+        set y [expr {[row_y $j] + [dict get $slot $net]}]
+        set trunk_x [dict get $trunk $net]
+        rect m4 [expr {min($x, $trunk_x) - 0.25}] [expr {$y - 0.25}] [expr {max($x, $trunk_x) + 0.25}] [expr {$y + 0.25}]
         square via4 $x $y 0.4
-        square via3 $xt $y 0.4
+        square via3 $trunk_x $y 0.4
         dict set top $net $y
     }
 }
-set bottom [expr {$ys - 6}]
-foreach {net xt} $trunk {
-    set foot [expr {$net in {OUTP OUTN} ? $ys - 0.25 : $bottom}]
-    rect m3 [expr {$xt - 0.25}] $foot [expr {$xt + 0.25}] [expr {[dict get $top $net] + 0.25}]
-    if {$net ni {OUTP OUTN}} { pin $net m3 $xt [expr {$bottom + 0.5}] }
+set bottom [expr {$switch_y - 6}]
+foreach {net trunk_x} $trunk {
+    set foot [expr {$net in {OUTP OUTN} ? $switch_y - 0.25 : $bottom}]
+    rect m3 [expr {$trunk_x - 0.25}] $foot [expr {$trunk_x + 0.25}] [expr {[dict get $top $net] + 0.25}]
+    if {$net ni {OUTP OUTN}} { pin $net m3 $trunk_x [expr {$bottom + 0.5}] }
 }
-stack 45 [yc -1] 3 5
+stack 45 [row_y -1] 3 5
 
 # place the switches inside and their half-width dummies outside, mirrored
-place $dummy M2 -22 [expr {$ys - 0.25}]
-place $switch M1 -14 $ys
-place $switch M3 14 $ys
-place $dummy M4 22 [expr {$ys - 0.25}]
+place $dummy M2 -22 [expr {$switch_y - 0.25}]
+place $switch M1 -14 $switch_y
+place $switch M3 14 $switch_y
+place $dummy M4 22 [expr {$switch_y - 0.25}]
 
 # join each summing node to both dummy terminals and the switch source
 foreach side {-1 1} {
     set outer [expr {$side * 22.415}]
     set inner [expr {$side * 14.415}]
-    rect m2 [expr {min($inner, $outer) - 0.1}] [expr {$ys + 1.2}] [expr {max($inner, $outer) + 0.1}] [expr {$ys + 1.5}]
+    rect m2 [expr {min($inner, $outer) - 0.1}] [expr {$switch_y + 1.2}] [expr {max($inner, $outer) + 0.1}] [expr {$switch_y + 1.5}]
     foreach x [list $outer [expr {$side * 21.585}] $inner] {
-        rect m2 [expr {$x - 0.1}] $ys [expr {$x + 0.1}] [expr {$ys + 1.5}]
+        rect m2 [expr {$x - 0.1}] $switch_y [expr {$x + 0.1}] [expr {$switch_y + 1.5}]
     }
-    set xs [expr {$side * $pitch}]
-    rect m2 [expr {$xs - 0.4}] [expr {$ys + 1.2}] [expr {$xs + 0.4}] [expr {$ys + 2.6}]
+    set exit_x [expr {$side * $pitch}]
+    rect m2 [expr {$exit_x - 0.4}] [expr {$switch_y + 1.2}] [expr {$exit_x + 0.4}] [expr {$switch_y + 2.6}]
 }
 
 # take the switch drains up the output trunks and down to their pins
 foreach {side net} {-1 OUTP 1 OUTN} {
-    set xd [expr {$side * 13.585}]
-    set xt [dict get $trunk $net]
-    rect m2 [expr {min($xd, $xt) - 0.1}] [expr {$ys - 0.2}] [expr {max($xd, $xt) + 0.4}] [expr {$ys + 0.3}]
-    stack $xt [expr {$ys + 0.05}] 2 4
-    rect m4 [expr {$xt - 0.25}] $bottom [expr {$xt + 0.25}] [expr {$ys + 0.05}]
-    pin $net m4 $xt [expr {$bottom + 0.5}]
+    set drain_x [expr {$side * 13.585}]
+    set trunk_x [dict get $trunk $net]
+    rect m2 [expr {min($drain_x, $trunk_x) - 0.1}] [expr {$switch_y - 0.2}] [expr {max($drain_x, $trunk_x) + 0.4}] [expr {$switch_y + 0.3}]
+    stack $trunk_x [expr {$switch_y + 0.05}] 2 4
+    rect m4 [expr {$trunk_x - 0.25}] $bottom [expr {$trunk_x + 0.25}] [expr {$switch_y + 0.05}]
+    pin $net m4 $trunk_x [expr {$bottom + 0.5}]
 }
 
 # bring the phase lines in from below, away from the summing nodes
 foreach {x y} {-14 -2 14 -2 -22 -3.2 22 -3.2} {
-    rect m2 [expr {$x - 0.115}] [expr {$ys + $y - 0.3}] [expr {$x + 0.115}] [expr {$ys - 0.6}]
-    square via2 $x [expr {$ys + $y}] 0.4
+    rect m2 [expr {$x - 0.115}] [expr {$switch_y + $y - 0.3}] [expr {$x + 0.115}] [expr {$switch_y - 0.6}]
+    square via2 $x [expr {$switch_y + $y}] 0.4
 }
-rect m3 -14.4 [expr {$ys - 2.4}] 14.4 [expr {$ys - 1.6}]
-rect m3 -22.4 [expr {$ys - 3.6}] 22.4 [expr {$ys - 2.8}]
-rect m2 -3.4 $bottom -2.6 [expr {$ys - 1.6}]
-square via2 -3 [expr {$ys - 2}] 0.4
-rect m3 2.6 $bottom 3.4 [expr {$ys - 2.8}]
+rect m3 -14.4 [expr {$switch_y - 2.4}] 14.4 [expr {$switch_y - 1.6}]
+rect m3 -22.4 [expr {$switch_y - 3.6}] 22.4 [expr {$switch_y - 2.8}]
+rect m2 -3.4 $bottom -2.6 [expr {$switch_y - 1.6}]
+square via2 -3 [expr {$switch_y - 2}] 0.4
+rect m3 2.6 $bottom 3.4 [expr {$switch_y - 2.8}]
 pin AZ m2 -3 [expr {$bottom + 0.5}]
 pin AZ_B m3 3 [expr {$bottom + 0.5}]
 
 # draw one guard ring round all four devices and tie it to the VSS trunk
-box position 0 ${ys}um
+box position 0 ${switch_y}um
 sg13g2::guard_ring 50 3.0 [dict merge $sg13g2::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub}]
-stack 25 [expr {$ys - 1.5}] 1 4
-rect m4 24.6 [expr {$ys - 1.75}] 45.25 [expr {$ys - 1.25}]
-square via3 45 [expr {$ys - 1.5}] 0.4
+stack 25 [expr {$switch_y - 1.5}] 1 4
+rect m4 24.6 [expr {$switch_y - 1.75}] 45.25 [expr {$switch_y - 1.25}]
+square via3 45 [expr {$switch_y - 1.5}] 0.4
 
 # label the summing nodes on their TopMetal1 exits
-pin INN m6 -$pitch [expr {$ys + 4}]
-pin INP m6 $pitch [expr {$ys + 4}]
+pin INN m6 -$pitch [expr {$switch_y + 4}]
+pin INP m6 $pitch [expr {$switch_y + 4}]
 
 # write the GDS
 select top cell
