@@ -6,8 +6,8 @@
 
 * sampling_core is drawn, and its extraction carries the summing nodes and CTB, so their
 * loads are gone. The outputs and COL keep theirs for the wiring outside the core, and the
-* extraction adds the core's own trunks (about 25 fF on each output). About 10 fF of the
-* 15 fF once estimated for each AZ phase is now the core's extracted gate line, so 5 fF
+* extraction adds the core's own trunks (about 25 fF on each output). About 7 fF of the
+* 15 fF once estimated for each AZ phase is now the core's extracted gate line, so 8 fF
 * stays for the route from the shifter to the core.
 
 .subckt firn_hold_stage COL VREF VCM IREF VT1 VT2 OUTP OUTN TBUSP TBUSN
@@ -59,8 +59,8 @@ cw_vbn vbn VSS 20f
 cw_vcmb vcmb VSS 20f
 
 * shifted phases to their switches
-cw_az az_h VSS 5f
-cw_az_b az_hb VSS 5f
+cw_az az_h VSS 8f
+cw_az_b az_hb VSS 8f
 cw_cmr1 cmr1_h VSS 10f
 cw_cmr1_b cmr1_hb VSS 10f
 cw_cmr2 cmr2_h VSS 10f
