@@ -121,30 +121,34 @@ The first drawn core took the output trunks up the array's two sides, about 190 
 wire from each switch drain to its two Cf units. Each output carried 42 fF of the core's
 own wiring, and the sim bench at typical settled in 184.5 ns on the extracted core against
 176.0 ns on the schematic. The trunks now rise under the two middle columns straight from
-the drains, each output carries 25 fF, and settling at typical is 182.6 ns. The extracted
-core still costs 4 to 9 ns of settling against the schematic:
+the drains, and each output carries 25 fF. The extracted core still costs 4 to 8 ns of settling against the schematic:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Schematic core
-     - Extracted core
+     - Gain
+     - Settling
+     - Level error
    * - typical
-     - 176.0 ns
-     - 182.6 ns
-   * - fast
-     - 189.7 ns
-     - 197.0 ns
+     - 2.0048 / 2.0046
+     - 175.9 / 181.1 ns
+     - 18.1 / 17.7 mV
    * - slow
-     - 167.3 ns
-     - 171.3 ns
+     - 2.0053 / 2.0052
+     - 167.2 / 171.1 ns
+     - 15.3 / 15.0 mV
+   * - fast
+     - 2.0019 / 2.0016
+     - 190.8 / 197.2 ns
+     - 21.7 / 21.3 mV
    * - slow_hot
-     - 218.6 ns
-     - 227.7 ns
+     - 1.9966 / 1.9953
+     - 219.6 / 227.8 ns
+     - 14.4 / 9.8 mV
 
-Both columns are sim bench runs of 2026-12-22 with the same stage netlist (the core's own
-wire loads removed). At slow_hot the stage's operating point fails on the schematic too,
-and ngspice falls back to a transient operating point. The settling limit of 200 ns is
-missed there, at 227.7 ns with the core extracted, and the 170 ns budget for
-settling (firn-hold architecture, Budgets) is missed at typical and fast.
+Each pair is schematic core / extracted core, from sim bench runs of 2026-12-22 with the
+same stage netlist (the core's own wire loads removed). At slow_hot the stage's operating
+point fails on the schematic too, and ngspice falls back to a transient operating point.
+The settling limit of 200 ns is missed there, at 227.8 ns with the core extracted, and the
+170 ns budget for settling (firn-hold architecture, Budgets) is missed at typical and fast.
