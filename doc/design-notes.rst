@@ -79,8 +79,10 @@ Power bench too slow on kit gates
 
 With the sequencer as kit transistor cells and its clock running, 1.2 us of the stage
 takes about 3.5 minutes on one thread, and a 1.95 us power run took 6.7 minutes before it
-stopped with a too-small time step on the clock node. The bench limit is 3 minutes, so the
-power bench is not yet in the configuration (listed in signoff/pending).
+stopped with a too-small time step on the clock node. The power bench now runs with
+``.options klu``, which is right for a transient (KLU breaks only .noise). The same 1.95 us
+then ran to its end in 5.0 minutes at typical and gave 0.254 mW (power bench, schematic,
+before the amplifier was resized), within the 8 minutes allowed to this one bench.
 
 Operating point before the sequencer's reset
 --------------------------------------------
