@@ -1,16 +1,7 @@
 * firn-hold stage fixture
 
 * kit cells, leaves, the stage and the bench parts
-.include sg13g2_stdcell.spice
-.include build/sampling_core.spice
-.include build/amplifier.spice
-.include build/bias.spice
-.include build/level_shifter.spice
-.include build/test_network.spice
-.include spice/firn_hold.spice
-.include spice/sequencer_cosim.spice
-.include benches/bench_parts.spice
-.model seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
+.include benches/stage_parts.spice
 
 * rails: stage and bench apart, so the stage's own current can be read
 vdd vdd 0 {vdd}
@@ -27,12 +18,12 @@ xclock clk clock_raw enable vddlb 0 sg13g2_and2_1
 xbench col outp outn hold_p hold_n tbusp tbusn vt1 vt2 az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2
 + sample vdd vddl vddb vddlb 0 loaded_stage
 
-* Switched-capacitor nodes float in DC while their switches are open. A 1 Tohm shunt on
-* every node lets the operating point solve, and leaks under 1 uV from 1 pF in a row.
-.options rshunt=1e12
-
 * Before the sequencer's reset reaches the stage, its CMFB loop is open and the outputs
 * have no defined level, so Newton can fail on them. These start values hold only for the
 * operating point; from t = 0 the sequencer's power-down and clamp take over.
 .ic v(outp)=0.6 v(outn)=0.6 v(xbench.xstage.xamp.cmc)=0.59 v(xbench.xstage.xamp.cmg)=0.59
 + v(xbench.xstage.inp)=0.6 v(xbench.xstage.inn)=0.6
+
+* Start values for the VDDL-good detector with VDDL present: bias running, safe state released
+.ic v(xbench.xstage.hold)=0 v(xbench.xstage.hold_b)={vdd} v(xbench.xstage.xvddl_good.good)={vdd} v(xbench.xstage.xvddl_good.start)={vdd}
++ v(xbench.xstage.xvddl_good.nbias)=0.45 v(xbench.xstage.xvddl_good.pbias)={vdd-0.65}

@@ -29,16 +29,20 @@ xbuf_tv1 tv1_l TV1 VDDL VSS sg13g2_buf_1
 xbuf_tv2 tv2_l TV2 VDDL VSS sg13g2_buf_1
 
 * switch drivers
-xls_az az_l az_h az_hb VDD VDDL VSS level_shifter
-xls_cmr1 cmr1_l cmr1_h cmr1_hb VDD VDDL VSS level_shifter
-xls_cmr2 cmr2_l cmr2_h cmr2_hb VDD VDDL VSS level_shifter
-xls_pd pd_l pd_h pd_hb VDD VDDL VSS level_shifter
-xls_clamp clamp_l clamp_h clamp_hb VDD VDDL VSS level_shifter
-xls_tbus tbus_l tbus_h tbus_hb VDD VDDL VSS level_shifter
-xls_tpre tpre_l tpre_h tpre_hb VDD VDDL VSS level_shifter
-xls_tgnd tgnd_l tgnd_h tgnd_hb VDD VDDL VSS level_shifter
-xls_tv1 tv1_l tv1_h tv1_hb VDD VDDL VSS level_shifter
-xls_tv2 tv2_l tv2_h tv2_hb VDD VDDL VSS level_shifter
+* Until VDDL is good, the detector's HOLD forces every shifter into the safe state: SET
+* (Q high) for PD, CLAMP, AZ and TGND, and CLEAR (Q low) for all the others. HOLD_B
+* disconnects the shifters' inputs meanwhile.
+xvddl_good VDDL hold hold_b VDD VSS vddl_detector
+xls_az az_l az_h az_hb hold VSS hold_b VDD VDDL VSS level_shifter
+xls_cmr1 cmr1_l cmr1_h cmr1_hb VSS hold hold_b VDD VDDL VSS level_shifter
+xls_cmr2 cmr2_l cmr2_h cmr2_hb VSS hold hold_b VDD VDDL VSS level_shifter
+xls_pd pd_l pd_h pd_hb hold VSS hold_b VDD VDDL VSS level_shifter
+xls_clamp clamp_l clamp_h clamp_hb hold VSS hold_b VDD VDDL VSS level_shifter
+xls_tbus tbus_l tbus_h tbus_hb VSS hold hold_b VDD VDDL VSS level_shifter
+xls_tpre tpre_l tpre_h tpre_hb VSS hold hold_b VDD VDDL VSS level_shifter
+xls_tgnd tgnd_l tgnd_h tgnd_hb hold VSS hold_b VDD VDDL VSS level_shifter
+xls_tv1 tv1_l tv1_h tv1_hb VSS hold hold_b VDD VDDL VSS level_shifter
+xls_tv2 tv2_l tv2_h tv2_hb VSS hold hold_b VDD VDDL VSS level_shifter
 
 * analog leaves
 xcore COL VREF inn inp OUTP OUTN ctb az_h az_hb VSS sampling_core
@@ -57,6 +61,10 @@ cw_vbpc vbpc VSS 20f
 cw_vbnc vbnc VSS 20f
 cw_vbn vbn VSS 20f
 cw_vcmb vcmb VSS 20f
+
+* detector to the ten shifters
+cw_hold hold VSS 20f
+cw_hold_b hold_b VSS 20f
 
 * shifted phases to their switches
 cw_az az_h VSS 8f
