@@ -63,8 +63,8 @@ xservo_reset level_reset TARGET_RESET bias VDD VSS level_servo
 xservo_signal level_signal TARGET_SIGNAL bias VDD VSS level_servo
 xbuf_reset reset_l PIXEL_RESET VDDL VSS sg13g2_buf_1
 xbuf_tx tx_l TX VDDL VSS sg13g2_buf_1
-xls_reset reset_l reset_q reset_b VSS VSS VDD VDD VDDL VSS level_shifter
-xls_tx tx_l tx_q tx_b VSS VSS VDD VDD VDDL VSS level_shifter
+xls_reset reset_l reset_q reset_b VSS VSS VSS VSS VDD VDD VDDL VSS level_shifter
+xls_tx tx_l tx_q tx_b VSS VSS VSS VSS VDD VDD VDDL VSS level_shifter
 xpixel COL level_reset level_signal reset_b tx_b VDD VSS pixel
 xload COL bias VSS column_load
 .ends

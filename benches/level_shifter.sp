@@ -20,7 +20,7 @@ vphase_low phase_low 0 pwl(0 0 50n 0 50.2n {vddl_release} 250n {vddl_release} 25
 xdrive_low in_low phase_low vlow vss sg13g2_buf_1
 
 * TBUS load on both outputs: both bus switches, the COL switch and 20 fF of wire
-xdut in q q_b vss vss vdd vdd vddl vss level_shifter
+xdut in q q_b q_b q vss vss vdd vdd vddl vss level_shifter
 xqbusp vss q vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1
 xqbusn vss q vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1
 xqcol vss q vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
@@ -31,7 +31,7 @@ xqbcol vss q_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 cqbwire q_b vss 20f
 
 * the same shifter and load with VDDL at the release level
-xdut_low in_low ql ql_b vss vss vdd vdd vlow vss level_shifter
+xdut_low in_low ql ql_b ql_b ql vss vss vdd vdd vlow vss level_shifter
 xlbusp vss ql vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1
 xlbusn vss ql vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1
 xlcol vss ql vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
@@ -41,11 +41,12 @@ xlbbusn vss ql_b vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1
 xlbcol vss ql_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 clbwire ql_b vss 20f
 
-* AZ line: both AZ switches on Q, both half-width dummies on Q_B, 15 fF of wire each.
+* AZ line: both AZ switches on Q, both half-width dummies on Q_B, and on each 15 fF of wire
+* (the core's extracted gate line, about 7 fF, and 8 fF of route to it).
 * The switch channels sit on a 0.6 V summing node, as in reset.
 vsum sum_source 0 0.6
 rsum sum_source sum 1k
-xaz in az az_b vss vss vdd vdd vddl vss level_shifter
+xaz in az az_b az_b az vss vss vdd vdd vddl vss level_shifter
 xmain_p sum az sum vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xmain_n sum az sum vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 caz az vss 15f

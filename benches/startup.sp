@@ -8,8 +8,8 @@ firn-hold startup bench
 
 * VDD from 0 V to its corner value in 0.2 us, close to a step, so that the settling after
 * the ramp is the block's own; a copy on a 20 us ramp must start too. The reference current
-* rises with VDD. VDDL is up, so the VDDL-good detector has let go and the PD shifter follows
-* its input.
+* rises with VDD. The shifters here have no VDDL-good detector: in the stage it holds PD high
+* for 1 to 4 us after VDD is up with VDDL present, and the wake path then takes over.
 vdd vdd 0 pwl(0 0 0.2u {vdd})
 vdd_slow vdd_slow 0 pwl(0 0 20u {vdd})
 vddl vddl 0 {vddl}
@@ -27,8 +27,8 @@ xr_vcm vcm_source vcm 0 source_r
 * bias block with the amplifier as its load, clamped to VCM as in the wake, and the wire
 * loads of the stage
 .subckt biased_amplifier IREF VBP VBPC VBNC VBN VCMB PD_L CLAMP_L VCM VDD VDDL VSS
-xls_pd PD_L pd pd_b VSS VSS VDD VDD VDDL VSS level_shifter
-xls_clamp CLAMP_L clamp clamp_b VSS VSS VDD VDD VDDL VSS level_shifter
+xls_pd PD_L pd pd_b pd_b pd VSS VSS VDD VDD VDDL VSS level_shifter
+xls_clamp CLAMP_L clamp clamp_b clamp_b clamp VSS VSS VDD VDD VDDL VSS level_shifter
 xbias IREF VBP VBPC VBNC VBN VCMB pd pd_b VDD VSS bias
 xamp VCM VCM outp outn VCM VCMB VBP VBPC VBNC VBN VSS VDD VSS VDD clamp clamp_b VDD VSS amplifier
 cw_vbp VBP VSS 20f

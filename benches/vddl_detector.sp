@@ -23,8 +23,8 @@ xdut vddl_detector hold hold_b vdd_detector vss vddl_detector
 * high) with its phase low and a CLEAR one (safe low) with its phase high
 xphase_low phase_low vss vddl vss sg13g2_buf_1
 xphase_high phase_high vddl vddl vss sg13g2_buf_1
-xset phase_low set_q set_qb hold vss hold_b vdd vddl vss level_shifter
-xclear phase_high clear_q clear_qb vss hold hold_b vdd vddl vss level_shifter
+xset phase_low set_q set_qb set_qb set_q hold vss hold_b vdd vddl vss level_shifter
+xclear phase_high clear_q clear_qb clear_qb clear_q vss hold hold_b vdd vddl vss level_shifter
 cset_q set_q vss 30f
 cset_qb set_qb vss 30f
 cclear_q clear_q vss 30f

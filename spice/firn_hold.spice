@@ -31,18 +31,22 @@ xbuf_tv2 tv2_l TV2 VDDL VSS sg13g2_buf_1
 * switch drivers
 * Until VDDL is good, the detector's HOLD forces every shifter into the safe state: SET
 * (Q high) for PD, CLAMP, AZ and TGND, and CLEAR (Q low) for all the others. HOLD_B
-* disconnects the shifters' inputs meanwhile.
+* disconnects the shifters' inputs meanwhile. Each shifter's outputs wait for each other,
+* so every dummy closes after its main switch opens, except on CMR2. Its refresh pair has a
+* dummy on CTLP only, so it keeps plain outputs, which leave both sides' kicks uncancelled
+* and equal across the refresh capacitor; with the wait, the output common mode falls 15 to
+* 30 mV.
 xvddl_good VDDL hold hold_b VDD VSS vddl_detector
-xls_az az_l az_h az_hb hold VSS hold_b VDD VDDL VSS level_shifter
-xls_cmr1 cmr1_l cmr1_h cmr1_hb VSS hold hold_b VDD VDDL VSS level_shifter
-xls_cmr2 cmr2_l cmr2_h cmr2_hb VSS hold hold_b VDD VDDL VSS level_shifter
-xls_pd pd_l pd_h pd_hb hold VSS hold_b VDD VDDL VSS level_shifter
-xls_clamp clamp_l clamp_h clamp_hb hold VSS hold_b VDD VDDL VSS level_shifter
-xls_tbus tbus_l tbus_h tbus_hb VSS hold hold_b VDD VDDL VSS level_shifter
-xls_tpre tpre_l tpre_h tpre_hb VSS hold hold_b VDD VDDL VSS level_shifter
-xls_tgnd tgnd_l tgnd_h tgnd_hb hold VSS hold_b VDD VDDL VSS level_shifter
-xls_tv1 tv1_l tv1_h tv1_hb VSS hold hold_b VDD VDDL VSS level_shifter
-xls_tv2 tv2_l tv2_h tv2_hb VSS hold hold_b VDD VDDL VSS level_shifter
+xls_az az_l az_h az_hb az_hb az_h hold VSS hold_b VDD VDDL VSS level_shifter
+xls_cmr1 cmr1_l cmr1_h cmr1_hb cmr1_hb cmr1_h VSS hold hold_b VDD VDDL VSS level_shifter
+xls_cmr2 cmr2_l cmr2_h cmr2_hb VSS VSS VSS hold hold_b VDD VDDL VSS level_shifter
+xls_pd pd_l pd_h pd_hb pd_hb pd_h hold VSS hold_b VDD VDDL VSS level_shifter
+xls_clamp clamp_l clamp_h clamp_hb clamp_hb clamp_h hold VSS hold_b VDD VDDL VSS level_shifter
+xls_tbus tbus_l tbus_h tbus_hb tbus_hb tbus_h VSS hold hold_b VDD VDDL VSS level_shifter
+xls_tpre tpre_l tpre_h tpre_hb tpre_hb tpre_h VSS hold hold_b VDD VDDL VSS level_shifter
+xls_tgnd tgnd_l tgnd_h tgnd_hb tgnd_hb tgnd_h hold VSS hold_b VDD VDDL VSS level_shifter
+xls_tv1 tv1_l tv1_h tv1_hb tv1_hb tv1_h VSS hold hold_b VDD VDDL VSS level_shifter
+xls_tv2 tv2_l tv2_h tv2_hb tv2_hb tv2_h VSS hold hold_b VDD VDDL VSS level_shifter
 
 * analog leaves
 xcore COL VREF inn inp OUTP OUTN ctb az_h az_hb VSS sampling_core

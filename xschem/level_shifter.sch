@@ -8,12 +8,14 @@ T {level_shifter} -400 -520 0 0 0.5 0.5 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=IN}
 C {opin.sym} -400 -370 0 0 {name=p2 lab=Q}
 C {opin.sym} -400 -340 0 0 {name=p3 lab=Q_B}
-C {ipin.sym} -400 -310 0 0 {name=p4 lab=SET}
-C {ipin.sym} -400 -280 0 0 {name=p5 lab=CLEAR}
-C {ipin.sym} -400 -250 0 0 {name=p6 lab=ENABLE}
-C {iopin.sym} -400 -220 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -400 -190 0 0 {name=p8 lab=VDDL}
-C {iopin.sym} -400 -160 0 0 {name=p9 lab=VSS}
+C {ipin.sym} -400 -310 0 0 {name=p4 lab=Q_WAIT}
+C {ipin.sym} -400 -280 0 0 {name=p5 lab=Q_B_WAIT}
+C {ipin.sym} -400 -250 0 0 {name=p6 lab=SET}
+C {ipin.sym} -400 -220 0 0 {name=p7 lab=CLEAR}
+C {ipin.sym} -400 -190 0 0 {name=p8 lab=ENABLE}
+C {iopin.sym} -400 -160 0 0 {name=p9 lab=VDD}
+C {iopin.sym} -400 -130 0 0 {name=p10 lab=VDDL}
+C {iopin.sym} -400 -100 0 0 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
@@ -67,10 +69,10 @@ C {lab_pin.sym} 20 250 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {safe state: Q low} -60 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=M9 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 250 0 0 {name=l38 sig_type=std_logic lab=Q_B}
+C {lab_pin.sym} 280 250 0 0 {name=l38 sig_type=std_logic lab=Q_WAIT}
 C {lab_pin.sym} 320 280 0 1 {name=l39 sig_type=std_logic lab=Q_PULL}
 C {lab_pin.sym} 320 250 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {Q = NOR(HV_B, Q_B)} 240 300 0 0 0.2 0.2 {}
+T {Q = NOR(HV_B, Q_WAIT)} 240 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 250 0 0 {name=M10 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 1 {name=l41 sig_type=std_logic lab=Q_PULL}
 C {lab_pin.sym} 580 250 0 0 {name=l42 sig_type=std_logic lab=HV_B}
@@ -84,15 +86,15 @@ C {lab_pin.sym} 920 250 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {strong pull-downs keep the NOR threshold near 1 V} 840 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 250 0 0 {name=M12 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 1 {name=l49 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1180 250 0 0 {name=l50 sig_type=std_logic lab=Q_B}
+C {lab_pin.sym} 1180 250 0 0 {name=l50 sig_type=std_logic lab=Q_WAIT}
 C {lab_pin.sym} 1220 280 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 250 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 250 0 0 {name=M13 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 250 0 0 {name=l54 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1480 250 0 0 {name=l54 sig_type=std_logic lab=Q_B_WAIT}
 C {lab_pin.sym} 1520 280 0 1 {name=l55 sig_type=std_logic lab=Q_B_PULL}
 C {lab_pin.sym} 1520 250 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {Q_B = NOR(HV, Q)} 1440 300 0 0 0.2 0.2 {}
+T {Q_B = NOR(HV, Q_B_WAIT)} 1440 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 250 0 0 {name=M14 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 220 0 1 {name=l57 sig_type=std_logic lab=Q_B_PULL}
 C {lab_pin.sym} 1780 250 0 0 {name=l58 sig_type=std_logic lab=HV}
@@ -105,10 +107,11 @@ C {lab_pin.sym} 2120 280 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 250 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M16 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l65 sig_type=std_logic lab=Q_B}
-C {lab_pin.sym} -20 500 0 0 {name=l66 sig_type=std_logic lab=Q}
+C {lab_pin.sym} -20 500 0 0 {name=l66 sig_type=std_logic lab=Q_B_WAIT}
 C {lab_pin.sym} 20 530 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {Each output rises only once the other has fallen below about 1 V, so a dummy switch on Q_B never closes before its main switch on Q opens, and the reverse.} -60 1000 0 0 0.2 0.2 {}
-T {SET and CLEAR come from the VDDL-good detector: the stage ties one of them to HOLD and the other to VSS, and ENABLE to HOLD_B.} -60 1030 0 0 0.2 0.2 {}
-T {ENABLE low disconnects the input pull-downs, so a sequencer output that is still at 0.7 V cannot fight the forced state.} -60 1060 0 0 0.2 0.2 {}
-T {sized for the TBUS load: 22 um of switch gates (about 60 fF) plus 20 fF of wire on each output} -60 1090 0 0 0.2 0.2 {}
+T {With Q_WAIT tied to Q_B and Q_B_WAIT to Q, each output rises only once the other has fallen below about 1 V,} -60 1000 0 0 0.2 0.2 {}
+T {so a dummy switch on Q_B never closes before its main switch on Q opens, and the reverse. With both tied to VSS the gates are plain inverters.} -60 1030 0 0 0.2 0.2 {}
+T {SET and CLEAR come from the VDDL-good detector: the stage ties one of them to HOLD and the other to VSS, and ENABLE to HOLD_B.} -60 1060 0 0 0.2 0.2 {}
+T {ENABLE low disconnects the input pull-downs, so a sequencer output that is still at 0.7 V cannot fight the forced state.} -60 1090 0 0 0.2 0.2 {}
+T {sized for the TBUS load: 22 um of switch gates (about 60 fF) plus 20 fF of wire on each output} -60 1120 0 0 0.2 0.2 {}
