@@ -24,6 +24,19 @@ xbench col outp outn hold_p hold_n tbusp tbusn vt1 vt2 az cmr1 cmr2 pd clamp tbu
 .ic v(outp)=0.6 v(outn)=0.6 v(xbench.xstage.xamp.cmc)=0.59 v(xbench.xstage.xamp.cmg)=0.59
 + v(xbench.xstage.inp)=0.6 v(xbench.xstage.inn)=0.6
 
-* Start values for the VDDL-good detector with VDDL present: bias running, safe state released
-.ic v(xbench.xstage.hold)=0 v(xbench.xstage.hold_b)={vdd} v(xbench.xstage.xvddl_good.good)={vdd} v(xbench.xstage.xvddl_good.start)={vdd}
-+ v(xbench.xstage.xvddl_good.nbias)=0.45 v(xbench.xstage.xvddl_good.pbias)={vdd-0.65}
+* Start values for the VDDL-good detector's outputs, released with VDDL present, and for
+* the ten shifters with every phase low. Without them the release of HOLD inside gmin
+* stepping flips every shifter at once and Newton loses the stage in a third of the
+* mismatch samples. The detector's own nodes get none: its nanoampere nodes move with
+* temperature, and a wrong start value there fails the operating point outright.
+.ic v(xbench.xstage.hold)=0 v(xbench.xstage.hold_b)={vdd}
+.ic v(xbench.xstage.az_h)=0 v(xbench.xstage.az_hb)={vdd} v(xbench.xstage.xls_az.hv)=0 v(xbench.xstage.xls_az.hv_b)={vdd}
++ v(xbench.xstage.cmr1_h)=0 v(xbench.xstage.cmr1_hb)={vdd} v(xbench.xstage.xls_cmr1.hv)=0 v(xbench.xstage.xls_cmr1.hv_b)={vdd}
++ v(xbench.xstage.cmr2_h)=0 v(xbench.xstage.cmr2_hb)={vdd} v(xbench.xstage.xls_cmr2.hv)=0 v(xbench.xstage.xls_cmr2.hv_b)={vdd}
++ v(xbench.xstage.pd_h)=0 v(xbench.xstage.pd_hb)={vdd} v(xbench.xstage.xls_pd.hv)=0 v(xbench.xstage.xls_pd.hv_b)={vdd}
++ v(xbench.xstage.clamp_h)=0 v(xbench.xstage.clamp_hb)={vdd} v(xbench.xstage.xls_clamp.hv)=0 v(xbench.xstage.xls_clamp.hv_b)={vdd}
++ v(xbench.xstage.tbus_h)=0 v(xbench.xstage.tbus_hb)={vdd} v(xbench.xstage.xls_tbus.hv)=0 v(xbench.xstage.xls_tbus.hv_b)={vdd}
++ v(xbench.xstage.tpre_h)=0 v(xbench.xstage.tpre_hb)={vdd} v(xbench.xstage.xls_tpre.hv)=0 v(xbench.xstage.xls_tpre.hv_b)={vdd}
++ v(xbench.xstage.tgnd_h)=0 v(xbench.xstage.tgnd_hb)={vdd} v(xbench.xstage.xls_tgnd.hv)=0 v(xbench.xstage.xls_tgnd.hv_b)={vdd}
++ v(xbench.xstage.tv1_h)=0 v(xbench.xstage.tv1_hb)={vdd} v(xbench.xstage.xls_tv1.hv)=0 v(xbench.xstage.xls_tv1.hv_b)={vdd}
++ v(xbench.xstage.tv2_h)=0 v(xbench.xstage.tv2_hb)={vdd} v(xbench.xstage.xls_tv2.hv)=0 v(xbench.xstage.xls_tv2.hv_b)={vdd}

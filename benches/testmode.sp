@@ -11,6 +11,19 @@ xbench_high col_high outp_high outn_high hold_p_high hold_n_high tbusp_high tbus
 .ic v(outp_high)=0.6 v(outn_high)=0.6 v(xbench_high.xstage.xamp.cmc)=0.59
 + v(xbench_high.xstage.xamp.cmg)=0.59 v(xbench_high.xstage.inp)=0.6 v(xbench_high.xstage.inn)=0.6
 
+* the second stage's detector outputs and shifters, as the fixture gives the first
+.ic v(xbench_high.xstage.hold)=0 v(xbench_high.xstage.hold_b)={vdd}
++ v(xbench_high.xstage.az_h)=0 v(xbench_high.xstage.az_hb)={vdd} v(xbench_high.xstage.xls_az.hv)=0 v(xbench_high.xstage.xls_az.hv_b)={vdd}
++ v(xbench_high.xstage.cmr1_h)=0 v(xbench_high.xstage.cmr1_hb)={vdd} v(xbench_high.xstage.xls_cmr1.hv)=0 v(xbench_high.xstage.xls_cmr1.hv_b)={vdd}
++ v(xbench_high.xstage.cmr2_h)=0 v(xbench_high.xstage.cmr2_hb)={vdd} v(xbench_high.xstage.xls_cmr2.hv)=0 v(xbench_high.xstage.xls_cmr2.hv_b)={vdd}
++ v(xbench_high.xstage.pd_h)=0 v(xbench_high.xstage.pd_hb)={vdd} v(xbench_high.xstage.xls_pd.hv)=0 v(xbench_high.xstage.xls_pd.hv_b)={vdd}
++ v(xbench_high.xstage.clamp_h)=0 v(xbench_high.xstage.clamp_hb)={vdd} v(xbench_high.xstage.xls_clamp.hv)=0 v(xbench_high.xstage.xls_clamp.hv_b)={vdd}
++ v(xbench_high.xstage.tbus_h)=0 v(xbench_high.xstage.tbus_hb)={vdd} v(xbench_high.xstage.xls_tbus.hv)=0 v(xbench_high.xstage.xls_tbus.hv_b)={vdd}
++ v(xbench_high.xstage.tpre_h)=0 v(xbench_high.xstage.tpre_hb)={vdd} v(xbench_high.xstage.xls_tpre.hv)=0 v(xbench_high.xstage.xls_tpre.hv_b)={vdd}
++ v(xbench_high.xstage.tgnd_h)=0 v(xbench_high.xstage.tgnd_hb)={vdd} v(xbench_high.xstage.xls_tgnd.hv)=0 v(xbench_high.xstage.xls_tgnd.hv_b)={vdd}
++ v(xbench_high.xstage.tv1_h)=0 v(xbench_high.xstage.tv1_hb)={vdd} v(xbench_high.xstage.xls_tv1.hv)=0 v(xbench_high.xstage.xls_tv1.hv_b)={vdd}
++ v(xbench_high.xstage.tv2_h)=0 v(xbench_high.xstage.tv2_hb)={vdd} v(xbench_high.xstage.xls_tv2.hv)=0 v(xbench_high.xstage.xls_tv2.hv_b)={vdd}
+
 * clock and control pins: reset, wake and test rows
 venable enable 0 {vddl}
 vreset reset_source 0 pwl(0 0 110n 0 111n {vddl})
