@@ -38,6 +38,7 @@ xbench_a col_a outp_a outn_a hold_p_a hold_n_a tbusp_a tbusn_a vt1_a vt2_a az cm
 + tbus tpre tgnd tv1 tv2 sample vdd_a vddl_a vddb vddlb 0 loaded_stage
 xbench_b col_b outp_b outn_b hold_p_b hold_n_b tbusp_b tbusn_b vt1_b vt2_b az cmr1 cmr2 pd clamp
 + tbus tpre tgnd tv1 tv2 sample vdd_b vddl_b vddb vddlb 0 loaded_stage
+
 * bench references already up
 .ic v(xbench_a.vref)=0.55 v(xbench_a.vcm)=0.6 v(vt1_a)=0.15 v(vt2_a)=0.3
 + v(xbench_b.vref)=0.55 v(xbench_b.vcm)=0.6 v(vt1_b)=0.15 v(vt2_b)=0.3
