@@ -25,13 +25,13 @@ T {4 x M1: 44 mV across R1} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R1 w=0.5e-6 l=1.2e-3 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l9 sig_type=std_logic lab=NRES}
 C {lab_pin.sym} 600 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {3.5 Mohm: 12 nA, a third of the current budget} 540 50 0 0 0.2 0.2 {}
+T {3.5 Mohm: 12 nA a branch at 27 C} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M3 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l12 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 920 30 0 1 {name=l13 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 920 0 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {long: mirror error under 1% over VDD} 840 50 0 0 0.2 0.2 {}
+T {long: high output resistance, so the currents hold over VDD} 840 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M4 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l16 sig_type=std_logic lab=PBIAS}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 620 470 0 1 {name=l68 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 580 500 0 0 {name=l69 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 620 530 0 1 {name=l70 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 620 500 0 1 {name=l71 sig_type=std_logic lab=TAIL}
-T {1.5 x the size of M15: sets the release near 0.92 V at 27 C} 540 550 0 0 0.2 0.2 {}
+T {3 x the W/L of M15: sets the release near 0.93 V at 27 C} 540 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 500 0 0 {name=M17 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=l72 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 880 500 0 0 {name=l73 sig_type=std_logic lab=MIRROR}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 1520 470 0 1 {name=l80 sig_type=std_logic lab=HYST}
 C {lab_pin.sym} 1480 500 0 0 {name=l81 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1520 530 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 500 0 1 {name=l83 sig_type=std_logic lab=VSS}
-T {2 x M18 once released: 45 to 60 mV of hysteresis} 1440 550 0 0 0.2 0.2 {}
+T {2 x M18 once released: 50 to 70 mV of hysteresis} 1440 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 500 0 0 {name=M20 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 1 {name=l84 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 1780 500 0 0 {name=l85 sig_type=std_logic lab=HOLD_B}
@@ -181,3 +181,6 @@ C {lab_pin.sym} 1820 720 0 1 {name=l114 sig_type=std_logic lab=HOLD_B}
 C {lab_pin.sym} 1780 750 0 0 {name=l115 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1820 780 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 750 0 1 {name=l117 sig_type=std_logic lab=VSS}
+T {HOLD stays high until VDDL passes VEB of Q1, plus the step from M11 to M12, plus the offset of the pair M15 and M16.} -60 1250 0 0 0.2 0.2 {}
+T {Both steps are ratios of like PMOS devices, so their threshold cancels, and VEB moves only 1 mV between the corners.} -60 1280 0 0 0.2 0.2 {}
+T {Release 0.88 to 0.98 V and 0.10 uA at fast over the corners and crossings (vddl_detector bench).} -60 1310 0 0 0.2 0.2 {}
