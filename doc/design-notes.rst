@@ -154,3 +154,218 @@ same stage netlist (the core's own wire loads removed). At slow_hot the stage's 
 point fails on the schematic too, and ngspice falls back to a transient operating point.
 The settling limit of 200 ns is missed there, at 227.8 ns with the core extracted, and the
 170 ns budget for settling (firn-hold architecture, Budgets) is missed at typical and fast.
+
+VDDL-good detector threshold spread
+-----------------------------------
+
+The first detector compared VDDL on the gate of a long sg13_hv NMOS against a PTAT current
+from a weak-inversion beta multiplier with a 1.4 Mohm rppd resistor. Its release level
+spread from 0.860 V to 1.022 V over the corners and crossings (DC sweeps of the leaf), wider
+than the 0.85 V to 1.0 V window. The sg13_hv NMOS threshold alone moves about 107 mV between
+ss and ff, and the moderate-inversion sense device turned the resistor corners into another
+35 to 45 mV. The detector now compares VDDL with a reference made of the emitter-base voltage
+of a pnpMPA (1 mV between the corners) and two PTAT steps: a PMOS step from a narrow device in
+moderate inversion to a wide one in weak inversion, and the size ratio of the PMOS comparator
+pair. Both steps are ratios of like devices, so the PMOS threshold cancels. The release level
+now spans 0.878 V to 0.977 V (table below).
+
+Detector bias would not start from a VDD ramp
+---------------------------------------------
+
+The first start-up sensed the bias with a chain of eight diode-connected PMOS devices. At ff,
+85 C and 3.6 V the chain conducted 9.6 nA, lifted the start-up gate to 0.36 V and moved the
+release level 34 mV with VDD. With two more devices in the chain, the bias no longer started
+at all on a 2 us VDD ramp, because the chain held the start-up gate at 0.44 V. The start-up
+PMOS is now driven by a node that a MIM capacitor holds low through the ramp and that a PMOS
+copy of the bias pulls to VDD once the bias runs, so it draws no static current. The same
+node blocks the release until the bias has run, because at -20 C the output stage otherwise
+released during the VDD ramp with VDDL absent. The bias starts on ramps from 2 us to 1 ms.
+
+Detector comparator output stuck at mid-rail
+--------------------------------------------
+
+The PMOS comparator's output can rise only to its tail node, about 1.6 V, so the inverter
+behind it drew 4.8 uA with VDDL absent. A common-source NMOS stage with a 6 nA PMOS load now
+follows the comparator, and only it drives rail-to-rail logic.
+
+Level shifter too slow at the release level
+-------------------------------------------
+
+With VDDL at 0.87 V, the lowest release level, the previous shifter took 41 ns to flip at the
+slow corner (level_shifter bench). With the NOR outputs below and the same 0.5/1 um latch
+PMOS it took 28 ns, and 59 ns with VDD at 3.6 V (runs of the shifter alone). The input
+pull-downs have little overdrive there, and the latch PMOS devices nearly match them. The
+latch PMOS devices are now 0.5/2 um, and the shifter flips in 7.5 ns at the slow corner with
+VDDL at 0.87 V.
+
+AZ dummies closing before the AZ switches opened
+------------------------------------------------
+
+The shifter's outputs came from two inverters, one on each latch node, so on every edge Q_B
+followed the fast pull-down side while Q waited for the PMOS side. At the AZ load the
+dummies' gates rose through the switches' turn-on band before the main switches' gates fell
+through it: 0.44 ns of overlap at typical, 0.45 ns at slow, 0.63 ns at slow_hot and 0.45 ns at
+fast (level_shifter bench with the previous shifter, schematic). Each output is now a NOR gate
+of its latch node and a wait input, which the stage ties to the other output, so it rises
+only once the other has fallen below about 1 V. AZ_B now rises through every level from
+0.9 V to 1.8 V 0.12 ns (typical), 0.17 ns (slow), 0.20 ns (slow_hot) and 0.08 ns (fast) after
+AZ has fallen through it. The nominal
+pedestal at typical, with the core extracted, moved from +0.041 mV to +0.002 mV (pedestal
+bench, no mismatch). Over the same 30 mismatch samples, with AZ's outputs plain and then
+waiting, the pedestal moved by -0.141 mV in every sample that ran (spread of the shift
+0.015 mV): the mean went from -0.08 mV to -0.22 mV and the sigma stayed at 2.09 mV.
+
+Safe state lost to a live input
+-------------------------------
+
+With a forcing pull-down alone, a shifter whose input still drove the other latch node held
+both nodes low, and its NOR outputs then kept their last state. At the fast corner with VDD at
+3.0 V, VDDL falling through 0.7 V left a SET shifter with Q low and a CLEAR shifter with Q
+high (vddl_detector bench, safe_errors 1). At fast_wcs the same fight stopped the run at
+8.2 ms with a too-small time step, and the bench still printed figures from the part that
+had run, so it now fails when the run ends early. Both input pull-downs of each shifter now
+return through one NMOS that HOLD_B turns off while the safe state is forced, and the
+detector bench runs to its end with no error at every corner and crossing.
+
+Operating point with the detector in the stage
+----------------------------------------------
+
+With the detector in the stage, the nominal pedestal bench lost its operating point at
+typical, the sim bench lost it at slow_hot, and 9 of 30 pedestal mismatch samples gave no
+value, against 2 of 30 without the detector. Inside gmin stepping HOLD is released late,
+when the stage is already stiff, and all ten shifters flip at once. With the detector's
+outputs taken to fixed sources, every one of these converged. The stage fixture now gives
+HOLD, HOLD_B and the shifters' latch nodes and outputs start values for the operating
+point, and the sim bench at every corner and the testmode bench converge by gmin stepping.
+Start values on the detector's own nodes made it worse: they are nanoampere nodes whose
+levels move with temperature, and at slow_hot a start value 0.1 V off failed the operating
+point outright. The pedestal mismatch run still loses 7 of its 30 samples, and 6 more
+converge only through the transient operating point. This is open.
+
+Power-on bench start and run time
+---------------------------------
+
+No operating point exists for a stage whose rails are at 0 V while the bench's own sources
+are up, so the poweron bench starts every node at 0 V (uic) and the bench references at their
+values. The resistors of the bench sources still carry a 2 uA spike in the first
+nanoseconds, so the stages' rails start at 0.2 us and the figures begin at 0.1 us. The first
+run took 6.8 minutes. With KLU, the clock source idle until the reset is released (its edges
+forced a time step every 25 ns) and the reset released at 23 us, it takes 2.7 minutes at
+typical.
+
+CMFB common mode moved by the dummy timing
+------------------------------------------
+
+With every shifter's outputs waiting for each other, so that every dummy closed after its
+main switch opened, the held outputs' common mode at typical fell from 0.583 V to 0.568 V.
+The sim bench's level error rose to 40.6 mV at typical, 30.5 mV at slow and 52.5 mV at fast,
+against 30 mV. Runs with the previous shifter on one phase at a time placed the cause on
+CMR2 (19.0 mV with it on the previous shifter, 38.4 mV with CMR1 on it). CMR2 refreshes the
+CMFB capacitor between REFP (to VCM) and CTLP (to VCMB), but only CTLP carries a dummy. When
+both switches kicked the capacitor, the two kicks cancelled across it; with the dummy
+working, the kick on CTLP is cancelled and the one on REFP remains. The shifter's wait
+inputs are therefore pins, and the stage ties CMR2's to VSS, so its outputs are plain
+inverters and CMR2 keeps its previous timing. The level error is then 14.6 mV at typical,
+10.6 mV at slow and 18.8 mV at fast. CMR2 can wait like the other phases once its refresh
+switches have dummies on both sides or on neither, which is a change to the amplifier.
+
+VDDL-good detector figures
+--------------------------
+
+The table gives the detector's levels and current from the vddl_detector bench (schematic,
+2026-12-22). VDDL ramps at 0.1 mV/us, which shifts each level by about 3 mV in the direction
+of the ramp. The current is over both rails of the detector alone, with VDDL at the corner
+value, and in parentheses with VDDL absent. The crossings come from benches/crossings.toml
+(make crossings) and are not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Release (V)
+     - Assert (V)
+     - Current (uA)
+   * - typical (tt, 3.3 V, 27 C)
+     - 0.927
+     - 0.869
+     - 0.054 (0.060)
+   * - slow (ss, 3.0 V, -20 C, wcs)
+     - 0.941
+     - 0.890
+     - 0.033 (0.036)
+   * - slow_hot (ss, 3.0 V, 85 C, wcs)
+     - 0.883
+     - 0.816
+     - 0.059 (0.064)
+   * - fast (ff, 3.6 V, 85 C, bcs)
+     - 0.932
+     - 0.865
+     - 0.102 (0.111)
+   * - fast_hot_low (ff, 3.0 V, 85 C)
+     - 0.930
+     - 0.863
+     - 0.099 (0.109)
+   * - fast_cold_high (ff, 3.6 V, -20 C)
+     - 0.974
+     - 0.923
+     - 0.056 (0.062)
+   * - typical_cold (tt, 3.3 V, -20 C)
+     - 0.954
+     - 0.903
+     - 0.041 (0.046)
+   * - typical_hot (tt, 3.3 V, 85 C)
+     - 0.902
+     - 0.835
+     - 0.074 (0.081)
+   * - slow_bcs (ss, 3.0 V, -20 C, bcs)
+     - 0.977
+     - 0.926
+     - 0.055 (0.061)
+   * - fast_wcs (ff, 3.6 V, 85 C, wcs)
+     - 0.878
+     - 0.812
+     - 0.060 (0.066)
+
+Power-on and start-up figures
+-----------------------------
+
+The poweron bench runs two stages from one sequencer, one with VDD first and VDDL 10 us
+later and one with VDDL first, then the wake and one full-scale row. The startup bench
+ramps VDD in 0.2 us with PD low and reads the time from the end of the ramp until every
+bias line stays within 1% of its final value. All runs are on the schematic with the core
+extracted, 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest output before reset (V)
+     - VT1, VT2 current (uA)
+     - First row, VDD first / VDDL first (mV)
+     - Bias settled (us)
+   * - typical
+     - 0.600
+     - 0.089
+     - 14.8 / 14.7
+     - 0.39
+   * - slow
+     - 0.634
+     - 0.202
+     - 11.3 / 11.4
+     - 0.41
+   * - slow_hot
+     - 0.600
+     - 0.060
+     - 10.0 / 11.2
+     - 0.46
+   * - fast
+     - 0.600
+     - 0.047
+     - 18.7 / 18.6
+     - 0.38
+
+The startup bench also gave 0.37 us at typical and -20 C, 0.42 us at typical and 85 C and
+0.34 us at fast and -20 C. The largest test-voltage current is a spike while VDD passes
+0.8 V with VDDL present, before the detector's output can follow VDD. Each poweron run takes
+2.2 to 2.5 minutes. With the detector in, the sleep bench gives 1.50 uA at the fast corner,
+against 1.39 uA without it.

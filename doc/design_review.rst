@@ -62,8 +62,11 @@ are schematic runs on the IHP SG13G2 models, made on 2026-12-22 in the signoff r
    * - R7 VDDL absent
      - Shifters hold random states while VDDL is down.
      - high
-     - Not built yet: the VDDL-good detector and its power-on bench come next.
-     - not run; listed in signoff/pending (vddl_good_detector).
+     - A VDDL-good detector in the 3.3 V domain forces every shifter into the safe state
+       (SET or CLEAR, chosen per phase) and cuts its inputs until VDDL is good.
+     - poweron bench, VDD first and VDDL first, every corner: highest output 0.60 to
+       0.63 V against 1.32 V, test-voltage current 0.2 uA or less, first row within
+       30 mV; vddl_detector bench: no shifter outside the safe state at VDDL 0.7 V.
    * - R8 wake timing
      - A wake timed from SLEEP with 16 cycles left row 1 alone right.
      - medium
@@ -86,5 +89,23 @@ are schematic runs on the IHP SG13G2 models, made on 2026-12-22 in the signoff r
      - high
      - CLAMP and TPRE are sequencer outputs with their own level shifters. CLAMP is held from
        power-down to the end of the wake count. The safe state with VDDL absent (CLAMP on,
-       TPRE off) belongs to the VDDL-good detector, not built yet.
-     - wake and sim benches as for R2; the safe state is pending (vddl_good_detector).
+       TPRE off) is forced by the VDDL-good detector.
+     - wake and sim benches as for R2; the safe state as for R7.
+   * - R18 detector release level
+     - A release at 1.08 V, the legal minimum, would hold the stage in power-down at the
+       slow corner.
+     - high
+     - The detector compares VDDL with a pnpMPA emitter-base voltage plus two PTAT steps,
+       with 45 to 65 mV of hysteresis. The shifters flip at 0.87 V.
+     - vddl_detector bench at every corner and crossing: release 0.878 to 0.977 V, assert
+       0.812 to 0.926 V, 0.10 uA at fast, met; level_shifter bench: flips at VDDL 0.87 V
+       in 7.5 ns at slow.
+   * - R21 dummy timing
+     - AZ_B rose before AZ fell at the switches, so the dummies drew their charge through the
+       closed AZ switches.
+     - medium
+     - The shifter's outputs are NOR gates whose wait inputs the stage ties to the other
+       output, so each rises only after the other has fallen. CMR2 keeps plain outputs until
+       its refresh switches carry dummies on both sides (design notes).
+     - level_shifter bench at the AZ load: 0.44 to 0.63 ns of overlap before, a gap of 0.08
+       to 0.20 ns after at every corner, met.
