@@ -23,11 +23,11 @@ Ccol_r col_r 0 1p
 Rref_r vref_source vref_r 5k
 Rctb_r ctb_r 0 1k
 Xcore_r col_r vref_r inn_r inp_r outp_r outn_r ctb_r high low 0 sampling_core
-Xamp_r inp_r inn_r outp_r outn_r vcm_r vcmb_r vbp_r vbpc_r vbnc_r vbn_r high low low high low high vdd 0 amplifier
+Xamp_r inp_r inn_r outp_r outn_r vcm_r vcmb_r vbp_r vbpc_r vbnc_r vbn_r high low low high low high cmc_r cmc_r vdd 0 amplifier
 XCadcp_r outp_r 0 cap_cmim w=18.2e-6 l=18.2e-6
 XCadcn_r outn_r 0 cap_cmim w=18.2e-6 l=18.2e-6
 Ecm_r cmdc_r 0 value={v(vcmb_r)+(v(outp_r)+v(outn_r))/2-v(vcm_r)}
-Rcmdc_r cmdc_r xamp_r.cmc 1e11 noisy=0
+Rcmdc_r cmdc_r cmc_r 1e11 noisy=0
 
 * amplify configuration: AZ open, summing-node DC through 100 Gohm
 Iref_a vdd iref_a 10u
@@ -38,13 +38,13 @@ Ccol_a col_a 0 1p
 Rref_a vref_source vref_a 5k
 Rctb_a ctb_a 0 1k
 Xcore_a col_a vref_a inn_a inp_a outp_a outn_a ctb_a low high 0 sampling_core
-Xamp_a inp_a inn_a outp_a outn_a vcm_a vcmb_a vbp_a vbpc_a vbnc_a vbn_a high low low high low high vdd 0 amplifier
+Xamp_a inp_a inn_a outp_a outn_a vcm_a vcmb_a vbp_a vbpc_a vbnc_a vbn_a high low low high low high cmc_a cmc_a vdd 0 amplifier
 XCadcp_a outp_a 0 cap_cmim w=18.2e-6 l=18.2e-6
 XCadcn_a outn_a 0 cap_cmim w=18.2e-6 l=18.2e-6
 Rdcp_a outp_a inn_a 1e11 noisy=0
 Rdcn_a outn_a inp_a 1e11 noisy=0
 Ecm_a cmdc_a 0 value={v(vcmb_a)+(v(outp_a)+v(outn_a))/2-v(vcm_a)}
-Rcmdc_a cmdc_a xamp_a.cmc 1e11 noisy=0
+Rcmdc_a cmdc_a cmc_a 1e11 noisy=0
 
 * temperature probe for kT
 Rtemp temp_probe 0 1k
@@ -52,7 +52,7 @@ Rtemp temp_probe 0 1k
 * starting point for the operating point
 .nodeset v(vbp_r)={vdd-1.5} v(vbpc_r)={vdd-2.2} v(vbnc_r)=0.75 v(vbn_r)=0.59 v(vcmb_r)=0.59 v(iref_r)=0.59
 .nodeset v(vbp_a)={vdd-1.5} v(vbpc_a)={vdd-2.2} v(vbnc_a)=0.75 v(vbn_a)=0.59 v(vcmb_a)=0.59 v(iref_a)=0.59
-.nodeset v(xamp_r.cmc)=0.59 v(xamp_r.cmg)=0.59 v(xamp_a.cmc)=0.59 v(xamp_a.cmg)=0.59
+.nodeset v(cmc_r)=0.59 v(cmc_a)=0.59
 .nodeset v(outp_r)=0.6 v(outn_r)=0.6 v(outp_a)=0.6 v(outn_a)=0.6 v(inp_a)=0.6 v(inn_a)=0.6
 
 .options method=gear reltol=1e-4

@@ -34,5 +34,5 @@ xbench col outp outn hold_p hold_n tbusp tbusn vt1 vt2 az cmr1 cmr2 pd clamp tbu
 * Before the sequencer's reset reaches the stage, its CMFB loop is open and the outputs
 * have no defined level, so Newton can fail on them. These start values hold only for the
 * operating point; from t = 0 the sequencer's power-down and clamp take over.
-.ic v(outp)=0.6 v(outn)=0.6 v(xbench.xstage.xamp.cmc)=0.59 v(xbench.xstage.xamp.cmg)=0.59
+.ic v(outp)=0.6 v(outn)=0.6 v(xbench.xstage.cmfb)=0.59
 + v(xbench.xstage.inp)=0.6 v(xbench.xstage.inn)=0.6

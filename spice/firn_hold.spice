@@ -36,7 +36,7 @@ xls_tv2 tv2_l tv2_h tv2_hb VDD VDDL VSS level_shifter
 
 * analog leaves
 xcore COL VREF inn inp OUTP OUTN ctb az_h az_hb VSS sampling_core
-xamp inp inn OUTP OUTN VCM vcmb vbp vbpc vbnc vbn cmr1_h cmr1_hb cmr2_h cmr2_hb clamp_h clamp_hb VDD VSS amplifier
+xamp inp inn OUTP OUTN VCM vcmb vbp vbpc vbnc vbn cmr1_h cmr1_hb cmr2_h cmr2_hb clamp_h clamp_hb cmfb cmfb VDD VSS amplifier
 xbias IREF vbp vbpc vbnc vbn vcmb pd_h pd_hb VDD VSS bias
 xtest ctb COL VREF OUTP OUTN TBUSP TBUSN VCM VT1 VT2 tgnd_h tv1_h tv2_h tbus_h tpre_h VSS test_network
 
