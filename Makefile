@@ -3,13 +3,14 @@
 CORNER ?= typical
 TEMP ?=
 SAMPLES ?= 200
+JOBS ?= 2
 CONFIG := signoff/firn_hold.toml
 LEAVES := sampling_core amplifier bias level_shifter test_network
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist rtl sequencer-test sim mc testmode check test layout model datasheet clean
+.PHONY: all netlist rtl sequencer-test sim mc pairs testmode check test layout model datasheet clean
 
 all: netlist rtl
 
@@ -55,7 +56,11 @@ sim: netlist rtl
 	signoff sim $(CONFIG) sim --corner $(CORNER) $(AT)
 
 mc: netlist rtl
-	signoff sim $(CONFIG) pedestal --corner typical --samples $(SAMPLES)
+	signoff sim $(CONFIG) pedestal --corner typical --samples $(SAMPLES) -j $(JOBS)
+
+# kit pair mismatch for sizing matched devices
+pairs:
+	python3 benches/pair_mismatch.py --seeds 200 --jobs $(JOBS)
 
 testmode: netlist rtl
 	signoff sim $(CONFIG) testmode --corner $(CORNER) $(AT)

@@ -4,12 +4,15 @@
 * sg13_hv PMOS switches, one reset switch closed while PIXEL_RESET is high and one transfer
 * switch closed while TX is high, so the column moves on the sequencer's own edges.
 * PMOS switches are used because the diffusion sits at 1.3 to 1.9 V, where an NMOS
-* with a 3.0 V gate barely conducts at the slow corner. The diffusion holds 0.2 pF, the
-* storage node of a large X-ray pixel. The bench's 1 Tohm node shunt (stage_fixture) draws
-* 1.4 pA from it, a drift of 7 uV/us, or 30 uV at the output over the stretched 2 us hold.
+* with a 3.0 V gate barely conducts at the slow corner. Their well is tied to the reset
+* level, the highest level the diffusion sees, because a well on VDD raised their threshold
+* so far that the diffusion crept up from 0 V through the whole wake and the first row's
+* column sat near 0.06 V. The diffusion holds 0.2 pF, the storage node of a large X-ray
+* pixel. The bench's 1 Tohm node shunt (stage_fixture) draws 1.4 pA from it, a drift of
+* 7 uV/us, or 30 uV at the output over the stretched 2 us hold.
 .subckt pixel COL LEVEL_RESET LEVEL_SIGNAL RESET_B TX_B VDD VSS
-xreset LEVEL_RESET RESET_B fd VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1
-xtransfer LEVEL_SIGNAL TX_B fd VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xreset LEVEL_RESET RESET_B fd LEVEL_RESET sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xtransfer LEVEL_SIGNAL TX_B fd LEVEL_RESET sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 xfd fd VSS cap_cmim w=11.5e-6 l=11.5e-6 m=1
 xfollower VDD fd source VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 xselect source VDD COL VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
@@ -55,18 +58,31 @@ xselect source VDD column VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 xsink column BIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
 .ends
 
-* Pixel column as the stage sees it: column load, pixel, its row drivers from PIXEL_RESET
-* and TX, and the two diffusion levels servoed from the column targets
-.subckt pixel_column COL TARGET_RESET TARGET_SIGNAL PIXEL_RESET TX VDD VDDL VSS
-xbias bias VDD VSS column_bias
-xservo_reset level_reset TARGET_RESET bias VDD VSS level_servo
-xservo_signal level_signal TARGET_SIGNAL bias VDD VSS level_servo
+* Pixel, its row drivers from PIXEL_RESET and TX, and its column load
+.subckt pixel_readout COL LEVEL_RESET LEVEL_SIGNAL BIAS PIXEL_RESET TX VDD VDDL VSS
 xbuf_reset reset_l PIXEL_RESET VDDL VSS sg13g2_buf_1
 xbuf_tx tx_l TX VDDL VSS sg13g2_buf_1
 xls_reset reset_l reset_q reset_b VDD VDDL VSS level_shifter
 xls_tx tx_l tx_q tx_b VDD VDDL VSS level_shifter
-xpixel COL level_reset level_signal reset_b tx_b VDD VSS pixel
-xload COL bias VSS column_load
+xpixel COL LEVEL_RESET LEVEL_SIGNAL reset_b tx_b VDD VSS pixel
+xload COL BIAS VSS column_load
+.ends
+
+* Pixel column as the stage sees it, with the two diffusion levels servoed from the
+* column targets
+.subckt pixel_column COL TARGET_RESET TARGET_SIGNAL PIXEL_RESET TX VDD VDDL VSS
+xbias bias VDD VSS column_bias
+xservo_reset level_reset TARGET_RESET bias VDD VSS level_servo
+xservo_signal level_signal TARGET_SIGNAL bias VDD VSS level_servo
+xreadout COL level_reset level_signal bias PIXEL_RESET TX VDD VDDL VSS pixel_readout
+.ends
+
+* Pixel column whose reset and transfer switches share one diffusion level, so a row
+* differs from zero only by the switches' own kicks
+.subckt pixel_column_level COL TARGET PIXEL_RESET TX VDD VDDL VSS
+xbias bias VDD VSS column_bias
+xservo level TARGET bias VDD VSS level_servo
+xreadout COL level level bias PIXEL_RESET TX VDD VDDL VSS pixel_readout
 .ends
 
 * Column ADC inputs, both sides

@@ -15,9 +15,9 @@ vtest test 0 0
 xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 pixel_reset tx
 + sample ready vddlb 0 sequencer_cosim
 
-* pixel column at 0.55 V in both samples
+* pixel column at 0.55 V, one diffusion level for both samples
 vtarget target 0 0.55
-xcolumn col target target pixel_reset tx vddb vddlb 0 pixel_column
+xcolumn col target pixel_reset tx vddb vddlb 0 pixel_column_level
 
 .control
 set num_threads=1

@@ -36,3 +36,7 @@ xbench col outp outn hold_p hold_n tbusp tbusn vt1 vt2 az cmr1 cmr2 pd clamp tbu
 * operating point; from t = 0 the sequencer's power-down and clamp take over.
 .ic v(outp)=0.6 v(outn)=0.6 v(xbench.xstage.cmfb)=0.59
 + v(xbench.xstage.inp)=0.6 v(xbench.xstage.inn)=0.6
+
+* The ADC hold capacitors float behind their open transmission gates, and without a start
+* value the operating point of a mismatch sample could fall back to a transient one.
+.ic v(hold_p)=0.6 v(hold_n)=0.6 v(xbench.xstage.ctb)=0

@@ -10,6 +10,7 @@ xbench_high col_high outp_high outn_high hold_p_high hold_n_high tbusp_high tbus
 .ic v(tbusp)=0 v(tbusn)=0 v(col)=0 v(tbusp_high)=1.32 v(tbusn_high)=1.32 v(col_high)=0
 .ic v(outp_high)=0.6 v(outn_high)=0.6 v(xbench_high.xstage.cmfb)=0.59
 + v(xbench_high.xstage.inp)=0.6 v(xbench_high.xstage.inn)=0.6
+.ic v(hold_p_high)=0.6 v(hold_n_high)=0.6 v(xbench_high.xstage.ctb)=0
 
 * clock and control pins: reset, wake and test rows
 venable enable 0 {vddl}

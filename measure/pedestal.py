@@ -8,10 +8,9 @@ from measure.waves import MeasurementError, load
 
 NAMES = ["az", "tx", "sample", "col", "hold_p", "hold_n"]
 NOMINAL_GAIN = 2.0
-# The pixel's reset and transfer switches inject unequal charge under mismatch, so a row
-# with equal diffusion levels reaches the stage with up to about 11 mV of difference. The
-# nominal gain times that difference is taken off; a 1.5% gain error on 30 mV is 0.45 mV.
-ZERO_INPUT = 0.03
+# Both samples of the row see one diffusion level, so the column moves only by the pixel
+# switches' own kicks, well under a millivolt. A larger step means the bench is wrong.
+ZERO_INPUT = 0.003
 
 
 def figures(options):
@@ -22,11 +21,14 @@ def figures(options):
 
     # judge the last row, clear of the wake
     row = rows[-1]
-    if abs(row.input_difference) > ZERO_INPUT:
-        raise MeasurementError(f"input difference {row.input_difference:+.4f} V is not zero")
+    step = -row.input_difference
+    if abs(step) > ZERO_INPUT:
+        raise MeasurementError(f"column step {step * 1e3:+.3f} mV is not a zero input")
+
+    # remove the column's own step from AZ opening to SAMPLE falling
     pedestal = row.output_difference - NOMINAL_GAIN * row.input_difference
-    print(f"input {row.input_difference * 1e3:+.3f} mV, output {row.output_difference * 1e3:+.3f} mV")
-    return {"pedestal_mv": pedestal * 1e3}
+    print(f"column step {step * 1e3:+.3f} mV, output {row.output_difference * 1e3:+.3f} mV")
+    return {"pedestal_mv": pedestal * 1e3, "column_step_mv": step * 1e3}
 
 
 if __name__ == "__main__":

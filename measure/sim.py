@@ -3,7 +3,7 @@
 import sys
 
 from measure.cli import run
-from measure.rows import check_signs, fit_gain, read_rows, settling_time, worst
+from measure.rows import COMMON_MODE, check_signs, fit_gain, read_rows, settling_time, worst
 from measure.waves import MeasurementError, load
 
 NAMES = ["az", "tx", "sample", "col", "outp", "outn", "hold_p", "hold_n"]
@@ -21,7 +21,7 @@ def figures(options):
     check_signs(rows)
     for row in rows:
         print(f"  row at {row.sample_fall * 1e6:.3f} us: input {row.input_difference:+.4f} V, "
-              f"held {row.hold_p:.4f} / {row.hold_n:.4f} V")
+              f"held {row.hold_p:.4f} / {row.hold_n:.4f} V, common mode {row.common_mode:.4f} V")
 
     gain, intercept = fit_gain(rows)
 
@@ -34,11 +34,13 @@ def figures(options):
                            stretched.sample_fall - FINAL_MARGIN, SETTLING_BAND)
 
     level_error = worst(row.level_error() for row in rows)
+    common_mode_error = worst(row.common_mode - COMMON_MODE for row in rows)
     return {
         "gain": gain,
         "pedestal_mv": intercept * 1e3,
         "settle_ns": settle * 1e9,
         "level_error_mv": abs(level_error) * 1e3,
+        "output_cm_error_mv": abs(common_mode_error) * 1e3,
     }
 
 

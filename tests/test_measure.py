@@ -43,6 +43,30 @@ def test_sim_level_error_catches_half_gain(tmp_path):
 def test_sim_level_error_of_common_mode(tmp_path):
     results = sim.figures(sim_case(tmp_path, common_mode=0.62))
     assert results["level_error_mv"] == pytest.approx(20, abs=1)
+    assert results["output_cm_error_mv"] == pytest.approx(20, abs=0.2)
+
+
+def test_sim_common_mode_below(tmp_path):
+    results = sim.figures(sim_case(tmp_path, common_mode=0.596))
+    assert results["output_cm_error_mv"] == pytest.approx(4, abs=0.2)
+
+
+def shift_held_row(wave, fall, shift):
+    """Move both held outputs of the row whose SAMPLE falls at fall."""
+    window = (wave.time >= fall) & (wave.time < fall + 2 * CYCLE)
+    for name in ("hold_p", "hold_n"):
+        wave.columns[name][window] += shift
+
+
+def test_sim_common_mode_worst_row_in_both_orders(tmp_path):
+    found = []
+    for order in (SIM_ROWS, SIM_ROWS[::-1]):
+        wave, falls = rows_waveform(order, stretch_last=2e-6)
+        shift_held_row(wave, falls[1], 0.003)
+        shift_held_row(wave, falls[3], -0.0045)
+        wave.write(tmp_path / "sim.dat")
+        found.append(sim.figures(Options(tmp_path, wave.time[-1], rows=len(order)))["output_cm_error_mv"])
+    assert found == pytest.approx([4.5, 4.5], abs=0.05)
 
 
 def test_sim_settling_time_of_known_tau(tmp_path):
@@ -105,11 +129,29 @@ def test_wake_from_sleep_fall(tmp_path):
 
 
 # pedestal figure
-def test_pedestal_of_zero_row(tmp_path):
-    wave, _ = rows_waveform([(0.55, 0.55)] * 2, pedestal=-0.0021)
+def pedestal_case(tmp_path, signal=0.55, value=0.0):
+    wave, _ = rows_waveform([(0.55, 0.55), (0.55, signal)], pedestal=value)
     wave.write(tmp_path / "pedestal.dat")
-    results = pedestal.figures(Options(tmp_path, wave.time[-1], rows=2))
+    return Options(tmp_path, wave.time[-1], rows=2)
+
+
+def test_pedestal_of_zero_row(tmp_path):
+    results = pedestal.figures(pedestal_case(tmp_path, value=-0.0021))
     assert results["pedestal_mv"] == pytest.approx(-2.1, abs=0.05)
+    assert results["column_step_mv"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("step", [0.0012, -0.0012])
+def test_pedestal_takes_off_the_column_step(tmp_path, step):
+    # the column's own step reaches the output at the gain of 2 and is not pedestal
+    results = pedestal.figures(pedestal_case(tmp_path, signal=0.55 + step, value=0.0015))
+    assert results["column_step_mv"] == pytest.approx(step * 1e3, abs=0.01)
+    assert results["pedestal_mv"] == pytest.approx(1.5, abs=0.05)
+
+
+def test_pedestal_rejects_a_row_that_is_not_zero(tmp_path):
+    with pytest.raises(MeasurementError, match="not a zero input"):
+        pedestal.figures(pedestal_case(tmp_path, signal=0.554))
 
 
 # test mode figures
