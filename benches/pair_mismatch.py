@@ -15,20 +15,15 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # name, device, total W (um), L (um), fingers per unit, units per device, current (A)
 PAIRS = [
-    ("p300x0.8", "pmos", 300, 0.8, 30, 1, 15e-6),
-    ("p300x0.8_20u", "pmos", 300, 0.8, 30, 1, 20e-6),
-    ("p300x0.8_4u", "pmos", 300, 0.8, 8, 4, 20e-6),
-    ("p300x1.0", "pmos", 300, 1.0, 30, 1, 20e-6),
-    ("p300x1.0_4u", "pmos", 300, 1.0, 8, 4, 20e-6),
-    ("p200x1.0_4u", "pmos", 200, 1.0, 5, 4, 20e-6),
-    ("p400x1.0_4u", "pmos", 400, 1.0, 10, 4, 20e-6),
-    ("p240x1.2_4u", "pmos", 240, 1.2, 6, 4, 20e-6),
-    ("n200x1", "nmos", 200, 1.0, 20, 1, 25e-6),
-    ("n200x2", "nmos", 200, 2.0, 20, 1, 35e-6),
-    ("n200x2_4u", "nmos", 200, 2.0, 5, 4, 35e-6),
-    ("n200x4_4u", "nmos", 200, 4.0, 5, 4, 35e-6),
-    ("n120x4_4u", "nmos", 120, 4.0, 3, 4, 35e-6),
-    ("n300x3_4u", "nmos", 300, 3.0, 8, 4, 35e-6),
+    ("p600x0.4", "pmos", 600, 0.4, 60, 1, 36e-6),
+    ("p300x0.8", "pmos", 300, 0.8, 30, 1, 36e-6),
+    ("p300x0.8_4u", "pmos", 300, 0.8, 8, 4, 36e-6),
+    ("p300x1.0_4u", "pmos", 300, 1.0, 8, 4, 36e-6),
+    ("p400x1.0_4u", "pmos", 400, 1.0, 10, 4, 36e-6),
+    ("n400x1", "nmos", 400, 1.0, 40, 1, 44e-6),
+    ("n176x1_11u", "nmos", 176, 1.0, 2, 11, 44e-6),
+    ("n352x2_11u", "nmos", 352, 2.0, 5, 11, 44e-6),
+    ("n528x3_11u", "nmos", 528, 3.0, 5, 11, 44e-6),
 ]
 
 
@@ -110,14 +105,16 @@ def main():
 
     # tabulate sigma of the gate difference
     print(f"\n{options.seeds} seeds of mos_{options.corner}_mismatch at {options.temp:g} C")
-    print(f"{'pair':16} {'I uA':>6} {'units':>5} {'area um2':>9} {'sigma mV':>9} {'mean mV':>8} "
-          f"{'gm/ID':>6} {'vdsat mV':>8} {'cgg fF':>7}")
+    print(f"{'pair':14} {'I uA':>5} {'units':>5} {'area um2':>8} {'sigma mV':>8} {'mean mV':>7} "
+          f"{'gm/ID':>5} {'vdsat mV':>8} {'cgg fF':>6} {'sigma nA':>8}")
     for name, kind, width, length, fingers, units, current in pairs:
         differences = [gates[name] * 1e3 for gates, _ in results]
         gm, ids, vdss, cgg = results[0][1][name]
-        print(f"{name:16} {current * 1e6:6.1f} {units:5d} {width * length:9.0f} "
-              f"{statistics.stdev(differences):9.3f} {statistics.mean(differences):8.3f} "
-              f"{gm / abs(ids):6.1f} {vdss * 1e3:8.0f} {cgg * 1e15 * units:7.0f}")
+        sigma = statistics.stdev(differences)
+        gm_ratio = gm / abs(ids)
+        print(f"{name:14} {current * 1e6:5.0f} {units:5d} {width * length:8.0f} {sigma:8.3f} "
+              f"{statistics.mean(differences):7.3f} {gm_ratio:5.1f} {vdss * 1e3:8.0f} "
+              f"{cgg * 1e15 * units:6.0f} {sigma * gm_ratio * current * 1e6:8.1f}")
 
 
 if __name__ == "__main__":

@@ -117,14 +117,20 @@ set failed=0
 
 echo "stability: operating point"
 op
-let swing_lo = v(outp_lo)
-let swing_hi = v(outp_hi)
+let swing_lo = v(outp_lo) - v(outn_lo)
+let swing_hi = v(outp_hi) - v(outn_hi)
+let low_lo = v(outp_lo)
+let low_hi = v(outn_hi)
 let cm_reset = (v(ampp_r) + v(ampn_r))/2
 let cm_amplify = (v(ampp_a) + v(ampn_a))/2
 let fold_lo = v(xamp_lo.foldp)
-echo "operating point: open-loop OUTP at $&swing_lo V and $&swing_hi V, fold $&fold_lo V, output CM $&cm_reset V in reset, $&cm_amplify V in amplify"
-if ( abs(swing_lo - 0.28) > 0.005 ) | ( abs(swing_hi - 0.92) > 0.005 )
-  echo "stability: open-loop copies missed their output levels"
+let shift = v(shiftn_lo) - v(outp_lo)
+let lowest = min(low_lo, low_hi)
+set lowest = "$&lowest"
+echo "operating point: open-loop outputs differ by $&swing_lo V and $&swing_hi V, lowest at $&low_lo V and $&low_hi V, fold $&fold_lo V"
+echo "operating point: output CM $&cm_reset V in reset, $&cm_amplify V in amplify"
+if ( abs(swing_lo + 2*shift) > 0.005 ) | ( abs(swing_hi - 2*shift) > 0.005 )
+  echo "stability: open-loop copies missed their output swing"
   set failed=1
 end
 if ( abs(cm_reset - 0.6) > 0.02 ) | ( abs(cm_amplify - 0.6) > 0.02 )
@@ -264,6 +270,7 @@ if $failed = 0
   let cm_phase_margin_deg = min(pm_cm_r, pm_cm_a)
   let unity_gain_mhz = fu_dm_a/1e6
   echo "open_loop_gain_db = $&open_loop_gain_db"
+  echo "open_loop_low_v = $lowest"
   echo "phase_margin_deg = $&phase_margin_deg"
   echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
   echo "unity_gain_mhz = $&unity_gain_mhz"

@@ -90,3 +90,116 @@ point. Before the sequencer's reset reaches the stage, every phase is low, the C
 open and the outputs have no defined level. The stage fixture now gives the outputs, the
 CMFB control node and the summing nodes start values for the operating point only; the
 wake bench at fast then runs (1.29 us).
+
+Amplifier sizing from kit pair runs
+-----------------------------------
+
+The first cut's input pair (600/0.4 um) gave the amplifier an offset sigma of 1.68 mV over
+24 seeds in unity gain (offset bench), and the 30-sample pedestal was 5.58 mV against 5 mV.
+The kit's hv PMOS mismatches worst at its minimum length. Its mismatch model also draws the
+length and width offsets once for each instance, however many fingers the instance has, so
+a wide device drawn as one instance keeps the error of a single finger. Every matched device
+is therefore drawn as repeated unit instances, as the layout places them in common centroid.
+
+The pair runs below (``make pairs``, diode-connected pairs, mos_tt_mismatch, 27 C,
+200 fixed seeds) set the sizes. The last column is the current mismatch that a pair puts on
+its folding node, which the input pair's transconductance divides into an input offset.
+
+PAIR_TABLE
+
+The input pair is 4 units of 75/0.8 um a side and the sinks are 11 units of 32/2 um a side.
+Longer sinks match better and give more output resistance, but their gate load on VBN and
+CMG slowed the bias after power-down (see below), so L stops at 2 um.
+
+Kit mismatch of a wide device
+-----------------------------
+
+A 300/0.8 um PMOS pair mismatched 0.66 mV as one 30-finger instance and 0.47 mV as four
+75 um instances at the same current. The model's length and width offsets are absolute and
+drawn per instance. The matched devices of the amplifier and the bias replicas are repeated
+instances of one unit, and every PMOS current source uses fingers of the 2 um bias unit.
+
+Operating point lost in the CMFB gate resistor
+----------------------------------------------
+
+With the longer devices the amplifier's operating point failed at the slow corner (gmin and
+source stepping both failed). The 1 kohm rppd between the sense node and the steered sinks'
+gates printed vmax warnings from its r3_cmc model while Newton searched, and an ideal 1 kohm
+in its place converged at once. The resistor filtered nothing useful (a 1 ns time constant)
+and only gave the stability testbench a place to break the common-mode loop. It is removed.
+The sense node (CMC) and the steered gates (CMG) are now separate pins, joined in the stage,
+and the stability testbench injects between them.
+
+Operating point of the stage benches under mismatch
+---------------------------------------------------
+
+Eleven of the 30 first-cut pedestal samples reached their transient only through ngspice's
+transient fallback, and samples 18 and 26 failed. The ADC hold capacitors float behind their
+open transmission gates at the operating point. The stage fixture gives them, and the test
+capacitor's bottom plate, start values. All 30 pedestal samples and the sleep bench at the
+fast corner now converge by dynamic gmin stepping, with no fallback.
+
+Open-loop copies in the stability testbench
+-------------------------------------------
+
+The open-loop copies were held at 0.3 V and 0.9 V by a servo of gain 10 around the
+amplifier. They now sit in unity gain with a DC level shift in the feedback, so that one
+output rests at 0.28 V, and take their AC input through 1 F. A first version fed back through
+1 GH inductors and its operating point failed at every corner. The feedback is a noiseless
+1 Gohm resistor, which converges directly and leaves the loop open above 1 Hz.
+
+VBPC diode left too much source headroom
+----------------------------------------
+
+The 1/8 um VBPC diode at 4 uA stood 2.2 V below VDD, so the top and tail sources had 1.3 V
+of drain voltage. With the longer input pair at the slow corner the tail stack ran out of
+room and the operating point failed. The diode is now 4/8 um at 8 uA, which leaves the
+sources 0.6 to 0.75 V, just above their saturation voltage.
+
+Mirror ratio of the PMOS sources
+--------------------------------
+
+The 24/5 um tail drawn as 2 fingers carried 46.5 uA where 12 bias units (2/5 um) give
+48.3 uA, and the output common mode sat 8 mV low. Narrow-width effects differ between 12 um
+and 2 um fingers. Every PMOS source is now drawn in 2 um fingers, and the common mode at
+the operating point is within 2.5 mV of 0.6 V at every corner.
+
+Output common mode after wake
+-----------------------------
+
+The common mode must be right when CLAMP releases, because the sense capacitors keep
+whatever the clamp left on them and each refresh removes only a third of an error. With
+large sinks the VBN line took 0.5 us to rise on a 4 uA branch. The PMOS sources came up
+first, the input pair drove the folding nodes to 3 V, and they recovered only after the clamp
+had released (the first row's common mode was 30 to 60 mV off). The IREF mirror is now at
+0.25 uA/sq so the bias restarts quickly, the VBP, VBPC, VBNC and VCMB branches carry 8 uA
+and VBN 16 uA, and the sinks are 2 um long. A VCMB replica split between VBN and its own
+diode overshot by 80 mV while VBN rose, so VCMB is a plain diode built as VBN's.
+
+Common-mode offset from CMR2
+----------------------------
+
+At every CMR2 edge the stored VCM - VCMB on the refresh capacitors moved by -10 mV. CMR2_B
+rises about 0.4 ns before CMR2 falls at the switches, so the dummies take their charge from
+VCM and VCMB instead of from the plates, and the main switches' charge lands on the floating
+plates (both dropped by 0.28 V). The refresh capacitors are now 100 fF on 0.6/0.45 switches
+with 0.3/0.45 dummies on all four plates, a quarter of the first cut's sensitivity. The
+overlap itself is the level shifter's (design review R21).
+
+Open-loop gain at the lowest output
+-----------------------------------
+
+At a 0.28 V output and 85 C the NMOS cascode and sink share 9 UT of drain voltage. Both sit
+near the edge of saturation, their output resistance falls with exp(VDS/UT), and the common-
+mode loop makes the differential gain follow the low side. Longer sinks and cascodes, a
+larger share of the tail in the sink current, and a folding node placed at the gain's
+optimum (the VBNC diode tracks it within 2 mV at every corner) all help, but none reaches
+66 dB at the hot corners. The best figures are in the table, at the VBNC that the bias
+gives unless noted.
+
+GAIN_TABLE
+
+Settling and pedestal attempts
+------------------------------
+
+ATTEMPT_TABLE
