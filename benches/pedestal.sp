@@ -19,6 +19,11 @@ xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 pix
 vtarget target 0 0.55
 xcolumn col target pixel_reset tx vddb vddlb 0 pixel_column_level
 
+* Start the level servo on its level, the target plus the 0.93 V that the
+* servo adds for the follower and select drop, and the columns at their targets, so
+* that Newton starts near the answer.
+.nodeset v(xcolumn.level)=1.48 v(xcolumn.xservo.column)=0.55 v(col)=0.55
+
 .control
 set num_threads=1
 set wr_singlescale

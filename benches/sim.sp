@@ -25,6 +25,12 @@ xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 pix
 * pixel column
 xcolumn col target_reset target_signal pixel_reset tx vddb vddlb 0 pixel_column
 
+* Start each level servo on its first row's level, the target plus the 0.93 V that the
+* servo adds for the follower and select drop, and the columns at their targets, so
+* that Newton starts near the answer.
+.nodeset v(xcolumn.level_reset)=1.28 v(xcolumn.level_signal)=1.28 v(col)=0.35
+.nodeset v(xcolumn.xservo_reset.column)=0.35 v(xcolumn.xservo_signal.column)=0.35
+
 * column targets (reset, signal): (0.35, 0.35) (0.75, 0.45) (0.55, 0.55) (0.65, 0.35) (0.55, 0.40)
 * and a stretched (0.75, 0.45). Each level moves while its own pixel switch is open.
 vtarget_reset target_reset 0 pwl(0 0.35

@@ -21,6 +21,12 @@ xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 pix
 vtarget target 0 0.55
 xcolumn col target target pixel_reset tx vddb vddlb 0 pixel_column
 
+* Start both level servos on their level, the target plus the 0.93 V that the
+* servo adds for the follower and select drop, and the columns at their targets, so
+* that Newton starts near the answer.
+.nodeset v(xcolumn.level_reset)=1.48 v(xcolumn.level_signal)=1.48 v(col)=0.55
+.nodeset v(xcolumn.xservo_reset.column)=0.55 v(xcolumn.xservo_signal.column)=0.55
+
 .control
 set num_threads=1
 set wr_singlescale

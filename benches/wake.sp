@@ -26,6 +26,12 @@ vtarget_reset target_reset 0 0.75
 vtarget_signal target_signal 0 0.45
 xcolumn col target_reset target_signal pixel_reset tx vddb vddlb 0 pixel_column
 
+* Start each level servo on its first row's level, the target plus the 0.93 V that the
+* servo adds for the follower and select drop, and the columns at their targets, so
+* that Newton starts near the answer.
+.nodeset v(xcolumn.level_reset)=1.68 v(xcolumn.level_signal)=1.38 v(col)=0.75
+.nodeset v(xcolumn.xservo_reset.column)=0.75 v(xcolumn.xservo_signal.column)=0.45
+
 .control
 set num_threads=1
 set wr_singlescale
