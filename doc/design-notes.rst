@@ -105,16 +105,84 @@ The pair runs below (``make pairs``, diode-connected pairs, mos_tt_mismatch, 27 
 200 fixed seeds) set the sizes. The last column is the current mismatch that a pair puts on
 its folding node, which the input pair's transconductance divides into an input offset.
 
-PAIR_TABLE
+.. list-table:: Pair runs, 200 seeds, at the amplifier's currents
+   :header-rows: 1
+
+   * - Pair (W/L um, instances)
+     - Current
+     - sigma of delta VGS
+     - gm/ID
+     - Gate capacitance
+     - Current mismatch
+   * - PMOS 600/0.4, 1 (first cut)
+     - 36 uA
+     - 1.51 mV
+     - 22.1
+     - 417 fF
+     - 1201 nA
+   * - PMOS 300/0.8, 1
+     - 36 uA
+     - 0.70 mV
+     - 16.5
+     - 563 fF
+     - 414 nA
+   * - PMOS 300/0.8, 4 (input pair)
+     - 36 uA
+     - 0.48 mV
+     - 16.5
+     - 566 fF
+     - 284 nA
+   * - PMOS 300/1.0, 4
+     - 36 uA
+     - 0.43 mV
+     - 15.5
+     - 735 fF
+     - 238 nA
+   * - PMOS 400/1.0, 4
+     - 36 uA
+     - 0.37 mV
+     - 16.8
+     - 936 fF
+     - 223 nA
+   * - NMOS 400/1, 1 (first cut's size)
+     - 44 uA
+     - 0.51 mV
+     - 22.1
+     - 689 fF
+     - 496 nA
+   * - NMOS 176/1, 11
+     - 44 uA
+     - 0.72 mV
+     - 18.0
+     - 360 fF
+     - 570 nA
+   * - NMOS 352/2, 11 (sinks)
+     - 44 uA
+     - 0.38 mV
+     - 17.3
+     - 1525 fF
+     - 284 nA
+   * - NMOS 528/3, 11
+     - 44 uA
+     - 0.24 mV
+     - 17.2
+     - 3470 fF
+     - 181 nA
+
+With the input pair's 594 uS a side, the chosen pair and sinks give 284 and 284 nA, an
+input offset sigma of about 0.68 mV. The offset bench measured 0.64 mV over 24 seeds.
 
 The input pair is 4 units of 75/0.8 um a side and the sinks are 11 units of 32/2 um a side.
 Longer sinks match better and give more output resistance, but their gate load on VBN and
 CMG slowed the bias after power-down (see below), so L stops at 2 um.
 
+The amplifier draws 88 uA (a 72 uA tail and two 8 uA top sources) and the bias block 48 uA,
+137 uA in all from VDD at typical, or 0.45 mW at 3.3 V.
+
 Kit mismatch of a wide device
 -----------------------------
 
-A 300/0.8 um PMOS pair mismatched 0.66 mV as one 30-finger instance and 0.47 mV as four
+A 300/0.8 um PMOS pair mismatched 0.70 mV as one 30-finger instance and 0.48 mV as four
 75 um instances at the same current. The model's length and width offsets are absolute and
 drawn per instance. The matched devices of the amplifier and the bias replicas are repeated
 instances of one unit, and every PMOS current source uses fingers of the 2 um bias unit.
@@ -133,11 +201,14 @@ and the stability testbench injects between them.
 Operating point of the stage benches under mismatch
 ---------------------------------------------------
 
-Eleven of the 30 first-cut pedestal samples reached their transient only through ngspice's
-transient fallback, and samples 18 and 26 failed. The ADC hold capacitors float behind their
-open transmission gates at the operating point. The stage fixture gives them, and the test
-capacitor's bottom plate, start values. All 30 pedestal samples and the sleep bench at the
-fast corner now converge by dynamic gmin stepping, with no fallback.
+Ten of the 30 first-cut pedestal samples fell back to ngspice's transient operating point,
+and two of them (18 and 26) then failed. The ADC hold capacitors float behind their open
+transmission gates at the operating point. The stage fixture gives them, and the test
+capacitor's bottom plate, start values. The sim bench at fast and slow_hot still fell back
+until the level servos, their replica columns and the column got start values on the first
+row's levels; a start value on the pixel diffusion made it worse and is not used. Every
+sim, wake, pedestal and testmode run and the sleep bench at fast now converge by dynamic
+gmin stepping, with no fallback, and all 30 pedestal samples give a value.
 
 Open-loop copies in the stability testbench
 -------------------------------------------
@@ -146,7 +217,9 @@ The open-loop copies were held at 0.3 V and 0.9 V by a servo of gain 10 around t
 amplifier. They now sit in unity gain with a DC level shift in the feedback, so that one
 output rests at 0.28 V, and take their AC input through 1 F. A first version fed back through
 1 GH inductors and its operating point failed at every corner. The feedback is a noiseless
-1 Gohm resistor, which converges directly and leaves the loop open above 1 Hz.
+1 Gohm resistor, which converges directly and leaves the loop open above 1 Hz. The bench
+checks the copies' output swing and prints their lowest output (open_loop_low_v), which the
+common-mode balance moves a few millivolts from 0.28 V.
 
 VBPC diode left too much source headroom
 ----------------------------------------
@@ -169,7 +242,7 @@ Output common mode after wake
 
 The common mode must be right when CLAMP releases, because the sense capacitors keep
 whatever the clamp left on them and each refresh removes only a third of an error. With
-large sinks the VBN line took 0.5 us to rise on a 4 uA branch. The PMOS sources came up
+3 um sinks the VBN line took about 0.4 us to rise. The PMOS sources came up
 first, the input pair drove the folding nodes to 3 V, and they recovered only after the clamp
 had released (the first row's common mode was 30 to 60 mV off). The IREF mirror is now at
 0.25 uA/sq so the bias restarts quickly, the VBP, VBPC, VBNC and VCMB branches carry 8 uA
@@ -186,6 +259,10 @@ plates (both dropped by 0.28 V). The refresh capacitors are now 100 fF on 0.6/0.
 with 0.3/0.45 dummies on all four plates, a quarter of the first cut's sensitivity. The
 overlap itself is the level shifter's (design review R21).
 
+With these changes and those above, the held common mode is within 4.3 mV of 0.6 V in
+every sim row at every corner (2.4, 1.3, 1.0 and 4.3 mV at typical, slow, slow_hot and
+fast), printed as sim.output_cm_error_mv.
+
 Open-loop gain at the lowest output
 -----------------------------------
 
@@ -193,13 +270,119 @@ At a 0.28 V output and 85 C the NMOS cascode and sink share 9 UT of drain voltag
 near the edge of saturation, their output resistance falls with exp(VDS/UT), and the common-
 mode loop makes the differential gain follow the low side. Longer sinks and cascodes, a
 larger share of the tail in the sink current, and a folding node placed at the gain's
-optimum (the VBNC diode tracks it within 2 mV at every corner) all help, but none reaches
+optimum (the VBNC diode keeps it within 0.5 dB of the best at every corner) all help, but none reaches
 66 dB at the hot corners. The best figures are in the table, at the VBNC that the bias
 gives unless noted.
 
-GAIN_TABLE
+.. list-table:: Open-loop gain with one output at 0.28 V, schematic, stability bench
+   :header-rows: 1
+
+   * - Attempt
+     - typical
+     - slow
+     - slow_hot
+     - fast
+   * - First cut (200/1 um sinks, 30 uA tail)
+     - 66.6 dB
+     - 69.2 dB
+     - 58.3 dB
+     - 61.5 dB
+   * - Sinks 48/3 um, cascodes 128/1 um, 48 uA tail, best VBNC
+     - 68.0 dB
+     - not run
+     - 63.1 dB
+     - 63.1 dB
+   * - Sinks 64/4 um, cascodes 128/1 um, 48 uA tail
+     - 68.1 dB
+     - not run
+     - 64.2 dB (best VBNC)
+     - 64.0 dB
+   * - Final (sinks 11 x 32/2 um a side, 72 uA tail)
+     - 66.6 dB
+     - 68.7 dB
+     - 61.9 dB
+     - 62.4 dB
+   * - Final, one output at 0.30 V, best VBNC
+     - not run
+     - not run
+     - 64.7 dB
+     - 64.7 dB
+
+The 4 um sinks were dropped for the wake settling above and the 3 um ones for the same
+reason. The closed-loop gain that the sim bench measures stays within 0.2% of 2 at every
+corner. Reaching 66 dB at 85 C would need the NMOS cascodes gain-boosted, which is not
+done; the row is pending.
 
 Settling and pedestal attempts
 ------------------------------
 
-ATTEMPT_TABLE
+Settling (sim.settle_ns) and the 30-sample pedestal, schematic, 2026-12-22 and 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - typical
+     - slow
+     - slow_hot
+     - fast
+     - Pedestal
+   * - First cut (30 uA tail, 600/0.4 um pair)
+     - 176.5 ns
+     - 168 ns
+     - operating point failed
+     - 191 ns
+     - 5.58 mV, 28 of 30 samples
+   * - 48 uA tail, 4 x 75/1 um pair, 48/3 um sinks
+     - 168.6 ns
+     - not run
+     - 205.4 ns
+     - not run
+     - not run
+   * - 64 uA tail, 4 x 75/0.8 um pair, bias at 8 uA
+     - 137.1 ns
+     - 129.6 ns
+     - 168.1 ns
+     - 147.6 ns
+     - not run
+   * - 72 uA tail (final amplifier)
+     - 131.3 ns
+     - 123.1 ns
+     - 157.7 ns
+     - 142.5 ns
+     - not run
+   * - Final, bench pixel reset from a well on its level
+     - 122.1 ns
+     - 118.0 ns
+     - 152.5 ns
+     - 129.2 ns
+     - 2.11 mV, 30 of 30 samples
+
+``make mc`` (200 fixed-seed samples, -j 2, run on 2026-12-23 in 73 minutes) gave a pedestal
+of -0.02 mV mean and 0.68 mV sigma, 2.05 mV as |mean| plus three sigma. All 200 samples
+reached their transient without the fallback; none failed. The column step stayed within
+-0.13 to +0.12 mV.
+
+The first cut slewed on its 10 uA top sources and then settled with a 21 ns time constant.
+The final amplifier slews on its 8 uA top sources for about 40 ns and then settles with a
+time constant of about 12 ns at typical and 17 ns at slow_hot.
+
+Bench pixel not reset before the first row
+------------------------------------------
+
+With PIXEL_RESET high through power-down and wake, the first sim row's column still sat at
+0.06 V instead of 0.35 V. The pixel's PMOS reset switch had its well on VDD, so with its
+source near 1.3 V its threshold rose to about the gate drive, and the 0.2 pF diffusion crept
+up from 0 V through the whole wake. The reset and transfer switches now have their well on
+the reset level, the highest level the diffusion sees. The first row's column sits at
+0.355 V, and every row reaches its levels within 5 mV.
+
+Pedestal row with two diffusion levels
+--------------------------------------
+
+The pedestal bench set both diffusion levels from two level servos on the same target. Their
+replica followers mismatch, so the column moved by up to 11.7 mV between the two samples,
+and the zero-input bound had been widened to 30 mV. The pedestal bench now feeds one level to
+both switches (pixel_column_level). The column step from AZ opening to SAMPLE falling is
+-0.09 to +0.11 mV over the 30 samples, it is printed as pedestal.column_step_mv, and the
+bound is back at 3 mV.
