@@ -3,6 +3,7 @@
 CORNER ?= typical
 TEMP ?=
 SAMPLES ?= 200
+JOBS ?= 2
 CONFIG := signoff/firn_hold.toml
 LEAVES := sampling_core amplifier bias level_shifter test_network vddl_detector
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -10,8 +11,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist rtl sequencer-test sim mc testmode crossings check test layout layout-png model datasheet
-.PHONY: clean
+.PHONY: all netlist rtl sequencer-test sim mc pairs testmode crossings check test layout layout-png
+.PHONY: model datasheet clean
 
 all: netlist rtl
 
@@ -57,7 +58,11 @@ sim: netlist rtl
 	signoff sim $(CONFIG) sim --corner $(CORNER) $(AT)
 
 mc: netlist rtl
-	signoff sim $(CONFIG) pedestal --corner typical --samples $(SAMPLES)
+	signoff sim $(CONFIG) pedestal --corner typical --samples $(SAMPLES) -j $(JOBS)
+
+# kit pair mismatch for sizing matched devices
+pairs:
+	python3 benches/pair_mismatch.py --seeds 200 --jobs $(JOBS)
 
 testmode: netlist rtl
 	signoff sim $(CONFIG) testmode --corner $(CORNER) $(AT)

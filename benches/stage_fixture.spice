@@ -21,7 +21,7 @@ xbench col outp outn hold_p hold_n tbusp tbusn vt1 vt2 az cmr1 cmr2 pd clamp tbu
 * Before the sequencer's reset reaches the stage, its CMFB loop is open and the outputs
 * have no defined level, so Newton can fail on them. These start values hold only for the
 * operating point; from t = 0 the sequencer's power-down and clamp take over.
-.ic v(outp)=0.6 v(outn)=0.6 v(xbench.xstage.xamp.cmc)=0.59 v(xbench.xstage.xamp.cmg)=0.59
+.ic v(outp)=0.6 v(outn)=0.6 v(xbench.xstage.cmfb)=0.59
 + v(xbench.xstage.inp)=0.6 v(xbench.xstage.inn)=0.6
 
 * Start values for the VDDL-good detector's outputs, released with VDDL present, and for
@@ -40,3 +40,6 @@ xbench col outp outn hold_p hold_n tbusp tbusn vt1 vt2 az cmr1 cmr2 pd clamp tbu
 + v(xbench.xstage.tgnd_h)=0 v(xbench.xstage.tgnd_hb)={vdd} v(xbench.xstage.xls_tgnd.hv)=0 v(xbench.xstage.xls_tgnd.hv_b)={vdd}
 + v(xbench.xstage.tv1_h)=0 v(xbench.xstage.tv1_hb)={vdd} v(xbench.xstage.xls_tv1.hv)=0 v(xbench.xstage.xls_tv1.hv_b)={vdd}
 + v(xbench.xstage.tv2_h)=0 v(xbench.xstage.tv2_hb)={vdd} v(xbench.xstage.xls_tv2.hv)=0 v(xbench.xstage.xls_tv2.hv_b)={vdd}
+* The ADC hold capacitors float behind their open transmission gates, and without a start
+* value the operating point of a mismatch sample could fall back to a transient one.
+.ic v(hold_p)=0.6 v(hold_n)=0.6 v(xbench.xstage.ctb)=0
