@@ -32,10 +32,9 @@ xbuf_tv2 tv2_l TV2 VDDL VSS sg13g2_buf_1
 * Until VDDL is good, the detector's HOLD forces every shifter into the safe state: SET
 * (Q high) for PD, CLAMP, AZ and TGND, and CLEAR (Q low) for all the others. HOLD_B
 * disconnects the shifters' inputs meanwhile. Each shifter's outputs wait for each other,
-* so every dummy closes after its main switch opens, except on CMR2. Its refresh pair has a
-* dummy on CTLP only, so it keeps plain outputs, which leave both sides' kicks uncancelled
-* and equal across the refresh capacitor; with the wait, the output common mode falls 15 to
-* 30 mV.
+* so every dummy closes after its main switch opens, except on CMR2. It keeps plain outputs:
+* with the wait, the held common mode fell 12 to 16 mV (sim bench, typical and fast), and
+* with plain outputs both plates of each refresh capacitor take about the same kick.
 xvddl_good VDDL hold hold_b VDD VSS vddl_detector
 xls_az az_l az_h az_hb az_hb az_h hold VSS hold_b VDD VDDL VSS level_shifter
 xls_cmr1 cmr1_l cmr1_h cmr1_hb cmr1_hb cmr1_h VSS hold hold_b VDD VDDL VSS level_shifter
