@@ -1,6 +1,7 @@
 * firn-hold power bench
 .include benches/stage_fixture.spice
-.options method=gear reltol=1e-3 klu
+* Trapezoidal integration runs this bench in about 5 minutes, Gear in about 6.6 (design notes)
+.options method=trap reltol=1e-3 klu
 .include build/sequencer_gates.spice
 
 * clock and control pins: reset, wake and two rows; power is taken over the whole second row
@@ -13,7 +14,11 @@ xr_start start_source start 0 source_r
 vtest test 0 0
 
 * sequencer on kit gates, from the stage's own VDDL
-xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 pixel_reset tx
+* The chip's clock reaches the sequencer through a kit buf_4 on the bench's rail, as a clock
+* tree would drive it: from the fixture's and2_1 alone the run stopped at a clock edge
+* (design notes)
+xclock_tree clk_tree clk vddlb 0 sg13g2_buf_4
+xseq clk_tree rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 pixel_reset tx
 + sample ready vddl 0 sequencer
 
 * pixel column, full scale in every row

@@ -4,14 +4,14 @@
 
 * Two stages on one sequencer. Stage a gets VDD first and VDDL 10 us later, stage b gets
 * VDDL first and VDD 10 us later; VDDL rises only to its corner value. The bench's own rails
-* (pixel column, ADC, clock, reference current) are up from the start, and the stages' rails
-* start to rise at 0.2 us, once the bench has settled from its start values.
+* (pixel column, ADC, clock, reference current) rise in the first 0.1 us, and the stages'
+* rails start to rise at 0.2 us, once the bench has settled.
 vdd_a vdd_a 0 pwl(0 0 0.2u 0 2.2u {vdd})
 vddl_a vddl_a 0 pwl(0 0 12.2u 0 14.2u {vddl})
 vdd_b vdd_b 0 pwl(0 0 12.2u 0 14.2u {vdd})
 vddl_b vddl_b 0 pwl(0 0 0.2u 0 2.2u {vddl})
-vbench vddb 0 {vdd}
-vbenchl vddlb 0 {vddl}
+vbench vddb 0 pwl(0 0 0.1u {vdd})
+vbenchl vddlb 0 pwl(0 0 0.1u {vddl})
 
 * The sequencer is a d_cosim model that does not see its supply. Its reset is asserted at
 * 10 ns, as a chip's power-on reset would, and released at 23 us, after both detectors have
@@ -43,6 +43,14 @@ xbench_b col_b outp_b outn_b hold_p_b hold_n_b tbusp_b tbusn_b vt1_b vt2_b az cm
 .ic v(xbench_a.vref)=0.55 v(xbench_a.vcm)=0.6 v(vt1_a)=0.15 v(vt2_a)=0.3
 + v(xbench_b.vref)=0.55 v(xbench_b.vcm)=0.6 v(vt1_b)=0.15 v(vt2_b)=0.3
 
+* The level servos of the bench columns start on their levels, so that the operating point
+* starts near its answer: from 0 V their gain of 100 drives each diffusion level to tens of
+* volts.
+.ic v(xcolumn_a.xservo_reset.column)=0.75 v(xcolumn_a.level_reset)=1.68 v(xcolumn_a.bias)=1
++ v(xcolumn_a.xservo_signal.column)=0.45 v(xcolumn_a.level_signal)=1.38
++ v(xcolumn_b.xservo_reset.column)=0.75 v(xcolumn_b.level_reset)=1.68 v(xcolumn_b.bias)=1
++ v(xcolumn_b.xservo_signal.column)=0.45 v(xcolumn_b.level_signal)=1.38
+
 vtarget_reset target_reset 0 0.75
 vtarget_signal target_signal 0 0.45
 xcolumn_a col_a target_reset target_signal pixel_reset tx vddb vddlb 0 pixel_column
@@ -56,8 +64,10 @@ save rst_n az tx sample vdd_a vddl_a vdd_b vddl_b col_a outp_a outn_a hold_p_a h
 + col_b outp_b outn_b hold_p_b hold_n_b xbench_a.xstage.hold xbench_b.xstage.hold
 + v.xbench_a.xreferences.vt1_source#branch v.xbench_a.xreferences.vt2_source#branch
 + v.xbench_b.xreferences.vt1_source#branch v.xbench_b.xreferences.vt2_source#branch
-* Every node of the stages starts at 0 V, as at power-on, so the run starts from there
-* with no operating point. The bench references start at their own values.
+* Every node of the stages and of the bench starts at 0 V, as at power-on, and every rail
+* rises from 0 V, so the run starts from there with no operating point. The bench
+* references start at their own values. With the bench's rails already up at 0 s, the
+* first time point failed at fast (design notes).
 tran 5n 24.5u uic
 let i_vt1_a = -i(v.xbench_a.xreferences.vt1_source)
 let i_vt2_a = -i(v.xbench_a.xreferences.vt2_source)

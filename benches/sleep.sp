@@ -14,7 +14,10 @@ xr_start start_source start 0 source_r
 vtest test 0 0
 
 * sequencer on kit gates, from the stage's own VDDL
-xseq clk rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 pixel_reset tx
+* The chip's clock reaches the sequencer through a kit buf_4 on the bench's rail, as in the
+* power bench
+xclock_tree clk_tree clk vddlb 0 sg13g2_buf_4
+xseq clk_tree rst_n sleep start test az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2 pixel_reset tx
 + sample ready vddl 0 sequencer
 
 * pixel column held at 0.55 V

@@ -30,7 +30,7 @@ xr_vcm vcm_source vcm 0 source_r
 xls_pd PD_L pd pd_b pd_b pd VSS VSS VDD VDD VDDL VSS level_shifter
 xls_clamp CLAMP_L clamp clamp_b clamp_b clamp VSS VSS VDD VDD VDDL VSS level_shifter
 xbias IREF VBP VBPC VBNC VBN VCMB pd pd_b VDD VSS bias
-xamp VCM VCM outp outn VCM VCMB VBP VBPC VBNC VBN VSS VDD VSS VDD clamp clamp_b VDD VSS amplifier
+xamp VCM VCM outp outn VCM VCMB VBP VBPC VBNC VBN VSS VDD VSS VDD clamp clamp_b cmfb cmfb VDD VSS amplifier
 cw_vbp VBP VSS 20f
 cw_vbpc VBPC VSS 20f
 cw_vbnc VBNC VSS 20f
