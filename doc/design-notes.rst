@@ -266,8 +266,9 @@ both switches kicked the capacitor, the two kicks cancelled across it; with the 
 working, the kick on CTLP is cancelled and the one on REFP remains. The shifter's wait
 inputs are therefore pins, and the stage ties CMR2's to VSS, so its outputs are plain
 inverters and CMR2 keeps its previous timing. The level error is then 14.6 mV at typical,
-10.6 mV at slow and 18.8 mV at fast. CMR2 can wait like the other phases once its refresh
-switches have dummies on both sides or on neither, which is a change to the amplifier.
+10.6 mV at slow and 18.8 mV at fast. The resized amplifier has dummies on all four refresh
+plates, but CMR2 with waiting outputs still put the common mode 12 to 16 mV low (section
+"Common mode with the waiting shifters"), so it keeps its plain outputs.
 
 VDDL-good detector figures
 --------------------------
@@ -338,7 +339,9 @@ Amplifier sizing from kit pair runs
 -----------------------------------
 
 The first cut's input pair (600/0.4 um) gave the amplifier an offset sigma of 1.68 mV over
-24 seeds in unity gain (offset bench), and the 30-sample pedestal was 5.58 mV against 5 mV.
+24 seeds in unity gain (an offset bench whose common-mode loop was an ideal controlled
+source; it is no longer in the project, because no ideal amplifier may stand in for a part
+of the IP), and the 30-sample pedestal was 5.58 mV against 5 mV.
 The kit's hv PMOS mismatches worst at its minimum length. Its mismatch model also draws the
 length and width offsets once for each instance, however many fingers the instance has, so
 a wide device drawn as one instance keeps the error of a single finger. Every matched device
@@ -413,7 +416,7 @@ its folding node, which the input pair's transconductance divides into an input 
      - 181 nA
 
 With the input pair's 594 uS a side, the chosen pair and sinks give 284 and 284 nA, an
-input offset sigma of about 0.68 mV. The offset bench measured 0.64 mV over 24 seeds.
+input offset sigma of about 0.68 mV. That offset bench measured 0.64 mV over 24 seeds.
 
 The input pair is 4 units of 75/0.8 um a side and the sinks are 11 units of 32/2 um a side.
 Longer sinks match better and give more output resistance, but their gate load on VBN and
@@ -504,7 +507,9 @@ overlap itself is the level shifter's (design review R21).
 
 With these changes and those above, the held common mode is within 4.3 mV of 0.6 V in
 every sim row at every corner (2.4, 1.3, 1.0 and 4.3 mV at typical, slow, slow_hot and
-fast), printed as sim.output_cm_error_mv.
+fast), printed as sim.output_cm_error_mv. Those figures were made with the shifters of the
+time, whose outputs overlapped; with the waiting shifters the fast corner moved to 5.8 mV
+(next section but one).
 
 Open-loop gain at the lowest output
 -----------------------------------
@@ -660,3 +665,97 @@ and the zero-input bound had been widened to 30 mV. The pedestal bench now feeds
 both switches (pixel_column_level). The column step from AZ opening to SAMPLE falling is
 -0.09 to +0.11 mV over the 30 samples, it is printed as pedestal.column_step_mv, and the
 bound is back at 3 mV.
+
+Common mode with the waiting shifters
+-------------------------------------
+
+With the shifters whose outputs wait for each other in the stage and the resized amplifier,
+the CI run of 2026-12-23 found the held common mode 5.84 mV low at fast (limit 5 mV, project
+row output_common_mode); its first row sat lowest (0.5942 V) and later rows rose towards
+0.597 V. The waveform put the step at CMR1 closing: the common mode fell by 8 mV within
+100 ns of it in every row and rose again when CMR1 opened. The runs, all with the sim
+bench at fast on the schematic with the core extracted (held common mode error of the worst
+row):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - fast
+     - typical
+   * - as merged (CMR2 plain, 0.3/0.45 dummies on CMC)
+     - 5.84 mV
+     - not run alone
+   * - CMR2 waiting as well, now that its refresh pair has dummies on all four plates
+     - 15.9 mV
+     - 12.4 mV
+   * - CMR1 plain
+     - 5.84 mV
+     - not run
+   * - CLAMP plain
+     - 5.07 mV
+     - not run
+   * - extra 0.3/0.45 dummies on CTLP and CTLN, gated by CMR1_B
+     - 17.2 mV
+     - 12.5 mV
+   * - CMC dummies 0.2/0.45
+     - 8.46 mV
+     - 5.50 mV
+   * - CMC dummies 0.4/0.45
+     - 3.23 mV
+     - 2.03 mV
+
+Every change moved the common mode down except a wider CMC dummy, and the dummy's width
+moves it by about 2.6 mV for each 0.1 um at fast. The kick at CMR1 closing is not only the
+channel charge of the switches that join CMC and CTL: the refresh capacitors' floating
+plates and the gate of CMG take part, and the runs, not a charge count, set the size. The
+CMC dummies are now 0.4/0.45 um, and the held common mode is 2.03, 1.29, 1.27 and 3.23 mV
+low at typical, slow, slow_hot and fast, with the first row no longer the worst. CMR2
+keeps its plain outputs.
+
+Power bench lost at a clock edge
+--------------------------------
+
+After the resized amplifier and the waiting shifters were merged, the power bench (sequencer
+on kit transistor cells, Gear, reltol 1e-3, KLU) stopped at typical with "timestep too
+small" at a clock edge, 1.7 us into the run, and gave no value. The runs at typical, each
+ended at a clock edge: Gear with reltol 1e-4 at 1.80 us, Gear without KLU at 1.80 us, Gear
+with abstol 1e-10 at 1.55 us, Gear with a 1 ns step limit at 0.25 us, Gear with gmin 1e-10
+at 1.70 us, Gear with a 0.5 ns print step at 1.60 us, trapezoidal integration at 1.75 us
+(though it ran, 0.483 mW, on the amplifier with 0.3 um CMC dummies), and Gear with the pixel's level servos replaced by fixed levels behind 500 ohm at 0.50 us.
+The same bench with the sequencer as its d_cosim model ran (0.464 mW). The nodes named at
+the failures were the clock's (the source, the fixture's and2_1 and its output), and that
+one and2_1 drove the clock pins of every flip-flop and the clock gate of the sequencer on
+kit cells. With a kit buf_4 between them, as a clock tree would have, the bench ran with
+Gear and KLU in 6.6 minutes and with trapezoidal integration and KLU in 5.3 minutes (both
+with seven other runs on the machine), each giving 0.484 mW at typical against 0.6 mW. It
+keeps trapezoidal integration for the time.
+
+The buffer stands for the chip's clock distribution up to the sequencer's CLK pin, so it
+sits on the bench's 1.2 V rail like the fixture's and2_1. On the stage's VDDL it had put the
+sleep bench, with the clock running, at 2.30 uA at fast against 2 uA; on the bench's rail
+the sleep bench gives 1.49 uA and the power bench 0.483 mW at typical. A clock tree that the
+sequencer's own flow adds inside the IP will add its current to both rows.
+
+Power-on bench lost at fast
+---------------------------
+
+In the CI run of 2026-12-23 the poweron bench stopped at fast 13 ns into the run ("timestep
+too small" on the bench pixel's diffusion). The run starts with every node at 0 V, and each
+bench column's level servo, a gain of 100 on the column's error, then drove its diffusion
+level towards 70 V. The servos and their replica columns now start on their levels
+(1.68 V and 1.38 V for the 0.75 V and 0.45 V targets), and the bench ran at fast with the
+highest output 0.600 V, 0.05 uA from the test voltages and a first-row error of 6.0 mV.
+
+With the CMC dummies widened (section "Common mode with the waiting shifters") the same
+bench failed again at fast, now at its first time point, on the VDDL-good detector's pnp
+(stage a). Runs at fast, all from every node at 0 V: a 5 ns step limit, KLU off, gmin
+1e-11 with abstol 1e-11, an rshunt of 10 Gohm and trapezoidal integration each failed at the
+same point. Starting instead from the operating point with both stages' rails at 0 V ran at
+typical, fast and slow_hot but lost the operating point at slow (-20 C), with or without
+gmin 1e-10. In all of them the bench's own rails stood at their full value at t = 0 while
+every node sat at 0 V. The bench's rails now rise from 0 V in the first 0.1 us, as at a real
+power-on, and the run starts with every node at 0 V again; that run passed its first time
+point at fast. At fast it gives the highest
+output 0.600 V while VDDL is absent, 0.05 uA from the test voltages and a first-row error of
+3.4 mV.
