@@ -335,6 +335,46 @@ later and one with VDDL first, then the wake and one full-scale row. The startup
 ramps VDD in 0.2 us with PD low and reads the time from the end of the ramp until every
 bias line stays within 1% of its final value. All runs are on the schematic with the core
 extracted, 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest output before reset (V)
+     - VT1, VT2 current (uA)
+     - First row, VDD first / VDDL first (mV)
+     - Bias settled (us)
+   * - typical
+     - 0.600
+     - 0.089
+     - 14.8 / 14.7
+     - 0.39
+   * - slow
+     - 0.634
+     - 0.202
+     - 11.3 / 11.4
+     - 0.41
+   * - slow_hot
+     - 0.600
+     - 0.060
+     - 10.0 / 11.2
+     - 0.46
+   * - fast
+     - 0.600
+     - 0.047
+     - 18.7 / 18.6
+     - 0.38
+
+The startup bench also gave 0.37 us at typical and -20 C, 0.42 us at typical and 85 C and
+0.34 us at fast and -20 C. The largest test-voltage current is a spike while VDD passes
+0.8 V with VDDL present, before the detector's output can follow VDD. Each poweron run takes
+2.2 to 2.5 minutes. With the detector in, the sleep bench gives 1.50 uA at the fast corner,
+against 1.39 uA without it.
+
+These figures were made with the first cut's amplifier. With the resized amplifier the
+first-row error is 1.72 / 0.31 / 0.23 / 3.43 mV at typical, slow, slow_hot and fast and the
+bias settles in 0.31 to 0.35 us (section "Power-on bench lost at fast" and the README).
+
 Amplifier sizing from kit pair runs
 -----------------------------------
 
@@ -569,37 +609,6 @@ Settling (sim.settle_ns) and the 30-sample pedestal, schematic, 2026-12-22 and 2
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Highest output before reset (V)
-     - VT1, VT2 current (uA)
-     - First row, VDD first / VDDL first (mV)
-     - Bias settled (us)
-   * - typical
-     - 0.600
-     - 0.089
-     - 14.8 / 14.7
-     - 0.39
-   * - slow
-     - 0.634
-     - 0.202
-     - 11.3 / 11.4
-     - 0.41
-   * - slow_hot
-     - 0.600
-     - 0.060
-     - 10.0 / 11.2
-     - 0.46
-   * - fast
-     - 0.600
-     - 0.047
-     - 18.7 / 18.6
-     - 0.38
-
-The startup bench also gave 0.37 us at typical and -20 C, 0.42 us at typical and 85 C and
-0.34 us at fast and -20 C. The largest test-voltage current is a spike while VDD passes
-0.8 V with VDDL present, before the detector's output can follow VDD. Each poweron run takes
-2.2 to 2.5 minutes. With the detector in, the sleep bench gives 1.50 uA at the fast corner,
-against 1.39 uA without it.
    * - Attempt
      - typical
      - slow
@@ -636,11 +645,23 @@ against 1.39 uA without it.
      - 152.5 ns
      - 129.2 ns
      - 2.11 mV, 30 of 30 samples
+   * - Merged with the waiting shifters, 0.4 um CMC dummies (signoff run, 2026-12-23)
+     - 127.3 ns
+     - 122.8 ns
+     - 160.3 ns
+     - 135.6 ns
+     - 1.69 mV, 30 of 30 samples
 
-``make mc`` (200 fixed-seed samples, -j 2, run on 2026-12-23 in 73 minutes) gave a pedestal
-of -0.02 mV mean and 0.68 mV sigma, 2.05 mV as |mean| plus three sigma. All 200 samples
+On the amplifier before the merge, ``make mc`` (200 fixed-seed samples, -j 2, run on
+2026-12-23 in 73 minutes) gave a pedestal
+of -0.02 mV mean and 0.68 mV sigma, 2.05 mV as abs(mean) plus three sigma. All 200 samples
 reached their transient without the fallback; none failed. The column step stayed within
 -0.13 to +0.12 mV.
+
+On the merged design (waiting shifters, 0.4 um CMC dummies), ``make mc JOBS=7`` on
+2026-12-23 took 38 minutes on 8 cores and gave a mean of +0.10 mV and a sigma of 0.66 mV,
+2.07 mV as abs(mean) plus three sigma, with every one of the 200 samples giving a value and
+none taking the transient fallback. The column step stayed within -0.16 to +0.14 mV.
 
 The first cut slewed on its 10 uA top sources and then settled with a 21 ns time constant.
 The final amplifier slews on its 8 uA top sources for about 40 ns and then settles with a

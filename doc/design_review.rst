@@ -2,8 +2,10 @@ Design review
 =============
 
 The project's own table of the findings in the review of the plan ("firn-hold design
-review") and of the cases from its second review. Results name the run that gave them; all
-are schematic runs on the IHP SG13G2 models, made on 2026-12-22 in the signoff run of CI, unless a line says "not run".
+review") and of the cases from its later reviews. Results name the run that gave them. All
+are runs on the IHP SG13G2 models with the stage on the schematic and sampling_core extracted
+from its layout, made on 2026-12-23 in the signoff run of signoff/firn_hold.toml at the
+four corners (typical, slow, slow_hot, fast, in that order), unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -19,64 +21,66 @@ are schematic runs on the IHP SG13G2 models, made on 2026-12-22 in the signoff r
      - A kit clock-gate cell (sg13g2_lgcp_1) stops the sequencer's clock in sleep; SLEEP
        falling reopens it.
      - sleep bench, fast corner, sequencer as kit transistor cells, CLK running:
-       1.34 uA against 2 uA, met. The power bench with the same netlist is too slow for
-       the 3-minute bench limit and is pending.
+       1.50 uA against 2 uA with the VDDL-good detector, met. power bench, typical, same
+       netlist: 0.484 mW against 0.6 mW, met.
    * - R2 CMFB charge at wake
      - The sense capacitors woke with wrong charge and the first rows carried common-mode
        error.
      - high
      - CLAMP holds the outputs on VCM and the CMFB control node on VCMB from power-down to
        the end of the wake count.
-     - sim bench starts from power-down: function 17.8 / 15.1 / 21.3 mV (typical / slow /
-       fast), met. wake bench starts with the refresh capacitors at 0 V: row 1 common mode
-       0.592 V typical, 0.598 V slow, 0.580 V fast.
+     - sim bench starts from power-down: function 2.25 / 1.29 / 1.33 / 3.23 mV, met. wake
+       bench starts with the refresh capacitors at 0 V: row 1 common mode 0.5986 / 0.5997 /
+       0.5999 / 0.5972 V.
    * - R3 SAMPLE before AZ
      - ADC capacitors shared charge with the summing nodes as AZ opened.
      - high
      - SAMPLE rises two cycles before AZ falls; every bench loads the outputs with the
        0.5 pF ADC behind an sg13_lv transmission gate that keeps the last value.
-     - sim bench, zero-difference row straight after a full-scale row: gain 2.005 / 2.005 /
-       2.002, level error met at all three corners.
+     - sim bench, zero-difference row straight after a full-scale row: gain 2.0018 /
+       2.0001 / 1.9996 / 2.0035, level error met at every corner.
    * - R4 gain at 0.3 V output
      - Sinks out of saturation at a 0.3 V output at 85 C.
      - high
      - Sinks and cascodes sized for the low output; the stability bench holds each
        open-loop copy at 0.3 V.
-     - stability bench at every corner: open-loop gain 68.4 / 70.1 / 64.4 dB, phase
-       margin 76.2 / 76.1 / 76.0 deg.
+     - stability bench, one output at 0.28 V (R16): open-loop gain 66.6 / 68.7 / 61.9 /
+       62.4 dB, phase margin 68.3 / 68.3 / 69.1 / 68.0 deg. The gain at the hot corners is
+       still open, listed in signoff/pending (see R16).
    * - R5 sink offset
      - NMOS sinks dominate the offset; pedestal about 5.8 mV.
      - medium
-     - Not yet fixed: the sinks are 200/1 um each, under the 400 um² that the budget asks.
-     - pedestal bench, 30 samples at typical: 28 ran, abs(mean) + 3 sigma 5.58 mV against
-       5 mV, not met (pending); two samples lose their operating point. make mc (200 samples) not run yet.
+     - Corrected by R10: the input pair, not the sinks, dominated. Sinks are now 11 units of
+       32/2 um a side, sized from kit pair runs (design notes).
+     - pedestal bench, 30 samples at typical: 30 of 30 ran, abs(mean) + 3 sigma 1.69 mV
+       against 5 mV, met.
    * - R6 test bus
      - The 2 pF bus slowed the test step; a bus left at another voltage dumps charge on the
        outputs.
      - medium
      - 16-cycle amplify phase in test rows, one-cycle precharge on TPRE, TBUS closes in a
        reset phase.
-     - testmode bench, bus wires from 0 V and from 1.32 V in one run: steps within 0.5 %
-       at every corner (worst -0.49 %, slow); highest output 0.74 V after PD
-       falls.
+     - testmode bench, bus wires from 0 V and from 1.32 V in one run: steps within 0.3 %
+       at every corner (worst -0.23 %, fast); highest output 0.75 V after PD falls.
    * - R7 VDDL absent
      - Shifters hold random states while VDDL is down.
      - high
      - A VDDL-good detector in the 3.3 V domain forces every shifter into the safe state
        (SET or CLEAR, chosen per phase) and cuts its inputs until VDDL is good.
-     - poweron bench, VDD first and VDDL first, every corner: highest output 0.60 to
-       0.63 V against 1.32 V, test-voltage current 0.2 uA or less, first row within
-       30 mV; vddl_detector bench: no shifter outside the safe state at VDDL 0.7 V.
+     - poweron bench, VDD first and VDDL first, every corner: highest output 0.611 /
+       0.678 / 0.600 / 0.600 V against 1.32 V, test-voltage current 0.089 / 0.203 / 0.060 /
+       0.047 uA against 1 uA, first-row error 1.72 / 0.31 / 0.23 / 3.43 mV against 30 mV;
+       vddl_detector bench: no shifter outside the safe state at VDDL 0.7 V.
    * - R8 wake timing
      - A wake timed from SLEEP with 16 cycles left row 1 alone right.
      - medium
      - Wake is timed from SLEEP falling with a count of 12 cycles after PD.
-     - wake bench measures from SLEEP falling: 1.29 us at typical, slow and fast, met.
+     - wake bench measures from SLEEP falling: 1.29 us at every corner, met.
    * - R9 budgets
      - beta about 0.20, CI target 30 minutes.
      - low
-     - Budgets carry beta 0.20.
-     - CI time is recorded in the README.
+     - Budgets carry beta 0.10 as measured (R16).
+     - CI time is recorded in the README (R20).
    * - Second review, case 1: test steps with no sensor
      - With nothing on COL but 1 pF of wire, Cs on the column side acts smaller and the step
        is about 11 % high.
@@ -91,6 +95,63 @@ are schematic runs on the IHP SG13G2 models, made on 2026-12-22 in the signoff r
        power-down to the end of the wake count. The safe state with VDDL absent (CLAMP on,
        TPRE off) is forced by the VDDL-good detector.
      - wake and sim benches as for R2; the safe state as for R7.
+   * - R10 amplifier offset
+     - The input pair at 600/0.4 um, the kit's worst mismatch length, gave the amplifier an
+       offset sigma of 1.94 mV, the whole pedestal spread.
+     - high
+     - Input pair of 4 units of 75/0.8 um a side and sinks of 11 units of 32/2 um a side,
+       sized from kit pair runs (make pairs); 72 uA tail.
+     - pedestal bench, 30 samples at typical: abs(mean) + 3 sigma 1.69 mV (mean +0.14 mV,
+       sigma 0.52 mV) against 5 mV, met. make mc, 200 samples (2026-12-23): 2.07 mV (mean +0.10 mV, sigma
+       0.66 mV), all 200 with a value, met.
+   * - R11 operating points under mismatch
+     - Samples 18 and 26 of the pedestal lost their operating point; the pedestal and sleep
+       benches converged only through the transient fallback.
+     - high
+     - Start values for the detector's outputs, the shifters, the ADC hold nodes and the
+       level servos; servo gain of 100, not 1000 (design notes).
+     - pedestal bench: 30 of 30 samples gave a value; no fallback note on any bench in the
+       signoff run.
+   * - R12 pixel reset
+     - The bench pixel was reset on AZ, and the first row's column sat at 0.08 V.
+     - high
+     - The sequencer drives PIXEL_RESET (high through power-down and wake, falling two
+       cycles before AZ opens), and every bench resets its pixel with it; the pixel's
+       switches have their well on the reset level.
+     - sequencer testbench (make sequencer-test) checks PIXEL_RESET on the RTL and the
+       gates; sim bench, first row on its 0.35 V column level (design notes: 0.355 V).
+   * - R13 settling
+     - Settling was 176 / 168 / 191 ns against 200 ns before extraction and the crossings.
+     - high
+     - 72 uA tail and the resized pair, with sampling_core extracted.
+     - sim bench with the core extracted: 127.3 / 122.8 / 160.3 / 135.6 ns, within the
+       170 ns budget at every corner; crossings in doc/crossings.rst.
+   * - R14 output common mode
+     - The held outputs sat 16 mV below 0.6 V.
+     - medium
+     - PMOS sources in 2 um fingers, refresh switches with dummies on all four plates, and
+       0.4/0.45 um dummies on CMC, sized from runs (design notes).
+     - sim bench, project row output_common_mode: 2.03 / 1.29 / 1.27 / 3.23 mV against
+       5 mV, met; wake bench row 1 common mode as for R2.
+   * - R15 bench hygiene
+     - testmode held a hand copy of the stage; every deck repeated its includes.
+     - low
+     - One subcircuit of the stage with its loads (loaded_stage) and one include file
+       (benches/stage_parts.spice) for every stage bench.
+     - every stage bench of the signoff run.
+   * - R16 open-loop gain at the lowest output
+     - beta is 0.10, so the gain budget needs 66 dB at the lowest output, about 0.28 V.
+     - high
+     - Three recorded attempts at the sinks, cascodes and folding node (design notes); none
+       reaches 66 dB at the hot corners. Gain-boosting the NMOS cascodes is not done.
+     - stability bench: 66.6 / 68.7 / 61.9 / 62.4 dB, not met at slow_hot and fast, listed
+       in signoff/pending. The closed-loop gain row is met at every corner (R3).
+   * - R17 pedestal measure
+     - The pedestal could count the pixel's transfer kick, which CDS cannot remove.
+     - medium
+     - The pedestal is the held difference minus 2 x the column's own step, printed as
+       pedestal.column_step_mv; both samples come from one diffusion level.
+     - pedestal bench: column step -0.09 to +0.11 mV over the 30 samples (design notes).
    * - R18 detector release level
      - A release at 1.08 V, the legal minimum, would hold the stage in power-down at the
        slow corner.
@@ -100,12 +161,23 @@ are schematic runs on the IHP SG13G2 models, made on 2026-12-22 in the signoff r
      - vddl_detector bench at every corner and crossing: release 0.878 to 0.977 V, assert
        0.812 to 0.926 V, 0.10 uA at fast, met; level_shifter bench: flips at VDDL 0.87 V
        in 7.5 ns at slow.
+   * - R19 ten shifted phases
+     - The plan's diagram listed eight shifted phases.
+     - low
+     - The stage has ten shifters (AZ, CMR1, CMR2, PD, CLAMP, TBUS, TPRE, TGND, TV1, TV2).
+     - sim, wake and testmode benches, met.
+   * - R20 CI time
+     - About 100 CPU-minutes of CI against a 30-minute aim.
+     - medium
+     - Benches kept short; the pedestal's samples and the corners run side by side.
+     - CI_REVIEW
    * - R21 dummy timing
      - AZ_B rose before AZ fell at the switches, so the dummies drew their charge through the
        closed AZ switches.
      - medium
      - The shifter's outputs are NOR gates whose wait inputs the stage ties to the other
-       output, so each rises only after the other has fallen. CMR2 keeps plain outputs until
-       its refresh switches carry dummies on both sides (design notes).
-     - level_shifter bench at the AZ load: 0.44 to 0.63 ns of overlap before, a gap of 0.08
-       to 0.20 ns after at every corner, met.
+       output, so each rises only after the other has fallen. CMR2 keeps plain outputs: with
+       the wait, its held common mode fell 12 to 16 mV (design notes).
+     - level_shifter bench at the AZ load: 0.44 to 0.63 ns of overlap before, a gap of
+       0.116 / 0.174 / 0.197 / 0.077 ns after (project row dummy_timing), met. Pedestal mean
+       at typical without mismatch +0.041 mV before, +0.002 mV after (design notes).

@@ -19,40 +19,73 @@ runs from 3.3 V on sg13_hv devices; a sequencer at 1.2 V times it from a 20 MHz 
  IREF -> bias (VBP VBPC VBNC VBN VCMB, power-down state)                     COL to VREF in test)
  CLK RST_N SLEEP START TEST -> sequencer (SystemVerilog, kit gates at 1.2 V)
    -> AZ CMR1 CMR2 PD CLAMP TBUS TPRE TGND TV1 TV2 -> kit buffers -> level_shifter x10 -> 3.3 V
-   -> TX (pixel row driver), SAMPLE (ADC), READY
+   -> PIXEL_RESET, TX (pixel row drivers), SAMPLE (ADC), READY
+ VDDL -> vddl_detector (3.3 V domain) -> HOLD / HOLD_B: every shifter in its safe state
+         until VDDL is good
 ```
 
-Leaves (xschem/): sampling_core, amplifier, bias, level_shifter, test_network. The stage
-(spice/firn_hold.spice) joins them with the estimated wire loads of the nets between them.
-The sequencer is rtl/sequencer.sv; benches run it in Icarus through d_cosim, and the sleep
-bench runs it as its Yosys netlist on the kit's transistor-level sg13g2 cells.
+Leaves (xschem/): sampling_core, amplifier, bias, level_shifter, vddl_detector,
+test_network. The stage (spice/firn_hold.spice) joins them with the estimated wire loads of
+the nets between them. sampling_core is drawn (layout/sampling_core.tcl) and every stage
+bench simulates its extracted netlist. The sequencer is rtl/sequencer.sv; benches run it in
+Icarus through d_cosim, and the sleep and power benches run it as its Yosys netlist on the
+kit's transistor-level sg13g2 cells.
 
 ## Results
 
-All figures are from the schematic (xschem netlists of the leaves, kit models, estimated wire
-loads), from the `signoff run signoff/firn_hold.toml` of `.ci/run` on a clean clone, made on
-2026-12-22. Nothing here is from an extracted layout or from the model, which are not built.
+Figures from `signoff run signoff/firn_hold.toml` on 2026-12-23 in this checkout, with the
+stage on the schematic (xschem netlists of the leaves, kit models, estimated wire loads
+between leaves) and sampling_core extracted from its layout. None is from the model, which
+is not built. Corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C), slow_hot (ss,
+3.0 V, 85 C) and fast (ff, 3.6 V, 85 C), in that order in each row.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Bench |
 |---|---|---|---|
-| function_typical (level error) | 30 mV max | 17.8 mV | sim, typical |
-| function (level error) | 30 mV max | 17.8 / 15.1 / 21.3 mV | sim, typical / slow / fast |
-| gain | 1.97 to 2.03 | 2.005 / 2.005 / 2.002 | sim, typical / slow / fast |
-| settling to 0.1% | 200 ns max | 176 / 168 / 191 ns | sim, typical / slow / fast |
-| wake | 2 us max | 1.29 us at each corner | wake, typical / slow / fast |
-| test step VT1 error | 3% | -0.26 / -0.49 / +0.16 %, worst of both bus starts | testmode, typical / slow / fast |
-| test step VT2 error | 3% | -0.25 / -0.37 / -0.15 % | testmode, typical / slow / fast |
-| sleep current | 2 uA max at fast | 1.34 uA | sleep, fast |
-| loop phase margin | 60 deg min | 76.2 / 76.1 / 76.0 deg | stability, typical / slow / fast |
-| CM phase margin | 45 deg min | 79.4 / 78.7 / 80.1 deg | stability, typical / slow / fast |
-| input noise (stretch) | 350 uV max | 263 / 234 / 298 uV, an estimate from .noise | noise, typical / slow / fast |
-| pedestal | 5 mV max | 5.58 mV (abs(mean) + 3 sigma over the 28 of 30 samples that ran), not met | pedestal, typical, 30 samples |
+| gain | 1.97 to 2.03 | 2.0018 / 2.0001 / 1.9996 / 2.0035 | sim |
+| settling to 0.1% | 200 ns max | 127.3 / 122.8 / 160.3 / 135.6 ns | sim |
+| function (level error) | 30 mV max | 2.25 / 1.29 / 1.33 / 3.23 mV | sim |
+| pedestal | -5 to 5 mV | abs(mean) + 3 sigma 1.69 mV (mean +0.14 mV, sigma 0.52 mV), 30 of 30 samples | pedestal, typical |
+| wake | 2 us max | 1.29 us at every corner | wake |
+| test step VT1 error | -3 to 3 % | -0.19 / -0.20 / -0.11 / -0.18 % | testmode |
+| test step VT2 error | -3 to 3 % | -0.22 / -0.22 / -0.18 / -0.23 % | testmode |
+| sleep current | 2 uA max at fast | 1.50 uA | sleep, fast |
+| active power | 0.6 mW max at typical | 0.484 mW | power, typical |
+| loop phase margin | 60 deg min | 68.3 / 68.3 / 69.1 / 68.0 deg | stability |
+| CM phase margin | 45 deg min | 80.5 / 80.7 / 80.9 / 80.4 deg | stability |
+| startup | 2 us max | 0.31 / 0.33 / 0.35 / 0.30 us | startup |
+| input noise (stretch) | 350 uV max | 246 / 220 / 261 / 277 uV, from .noise | noise |
 
-Rows not met or not yet run at every corner, and the parts not built yet (the Python model,
-the sequencer's flow, the layout of sampling_core, the planted faults, the VDDL-good
-detector, the power bench), are listed with their figures in signoff/pending, which
-`make check` prints. The last `signoff run` result is the one to trust: the table above is a
-record of single runs.
+The project's own rows, in signoff/firn_hold.toml:
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| open-loop gain, one output at 0.28 V | 66 dB min | 66.6 / 68.7 / 61.9 / 62.4 dB, not met (pending) | stability |
+| held output common mode | 5 mV max | 2.03 / 1.29 / 1.27 / 3.23 mV | sim |
+| highest output while VDDL is absent | 1.32 V max | 0.611 / 0.678 / 0.600 / 0.600 V | poweron |
+| largest current from VT1 or VT2 through power-on, wake and one row | 1 uA max | 0.089 / 0.203 / 0.060 / 0.047 uA | poweron |
+| first row after power-on, level error | 30 mV max | 1.72 / 0.31 / 0.23 / 3.43 mV | poweron |
+| VDDL-good release | 0.85 to 1.0 V | 0.927 / 0.941 / 0.883 / 0.932 V | vddl_detector |
+| VDDL-good assert | 0.7 V min | 0.869 / 0.890 / 0.816 / 0.865 V | vddl_detector |
+| detector current | 0.2 uA max at fast | 0.10 uA | vddl_detector, fast |
+| dummy timing (AZ_B rises after AZ falls) | 0 ns min | 0.116 / 0.174 / 0.197 / 0.077 ns | level_shifter |
+
+sampling_core alone (`signoff run signoff/sampling_core.toml`): DRC and LVS clean, charge
+ratio Cs/Cf of each side 1.9995 to 2.0000 from the extracted netlist at its four corners
+(2.000 within 0.3%), 104.1 x 118.0 um (12,282 um²).
+
+`make mc`, the pedestal's 200-sample fixed-seed mismatch run at typical on the schematic with
+the core extracted, gave abs(mean) + 3 sigma 2.07 mV against 5 mV (mean +0.10 mV, sigma
+0.66 mV, samples from -1.63 to +2.19 mV, column step within -0.16 to +0.14 mV). All 200
+samples gave a value and none needed the transient fallback. Run on 2026-12-23 on this
+design with `make mc JOBS=7`, in 38 minutes on 8 cores.
+
+`make crossings` runs each block's shortest bench once at the crossings of the ranges,
+outside CI. doc/crossings.rst records each result with its run.
+
+Rows not met, and the parts not built yet (the Python model, the sequencer's signoff bench
+and flow, two planted faults, the datasheet), are listed with their figures in
+signoff/pending, which `make check` prints. The last `signoff run` result is the one to
+trust: the tables above are a record of single runs.
 
 ## Use
 
@@ -65,18 +98,25 @@ make check                      # builds from source, runs the tests and signoff
 
 `make netlist` writes the leaf netlists with xschem, `make rtl` builds the sequencer for
 d_cosim and as kit gates, `make sequencer-test` runs its testbench on the RTL and on the gates,
-`make testmode` runs the test-mode bench, and `make mc` runs the pedestal's 200-sample
-fixed-seed mismatch run.
+`make testmode` runs the test-mode bench, `make mc` runs the pedestal's 200-sample
+fixed-seed mismatch run (`JOBS=N` sets the cores), `make pairs` runs the kit pair-mismatch
+runs that sized the matched devices, and `make crossings` runs the crossings.
+
+`make layout` draws sampling_core with the kit's Magic device generators, runs `signoff run
+signoff/sampling_core.toml` (DRC, LVS, extraction and the charge-ratio row), and runs the sim
+bench again on the extracted core. The core is 104.1 x 118.0 um: its 16 cap_cmim units sit
+in a 4 x 4 common centroid inside a ring of 20 dummies, and its switches share one guard ring
+below them. `make layout-png` writes doc/sampling_core.png from the built GDS
+(doc/sampling_core_layout.rst).
 
 ## Tools
 
 The project needs the machine's `signoff` command, the project's sign-off: `signoff run
 signoff/firn_hold.toml` judges every locked row of the specification on the benches in
-signoff/firn_hold.toml. Only a last line of SIGNOFF PASS is signed off; anything else,
-whatever the rows above it say, is not. It also needs xschem, ngspice 45 with the IHP
-SG13G2 kit under $PDK_ROOT, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, and make.
-`.ci/run` installs the packages and calls `make check`.
+signoff/firn_hold.toml, and `signoff run signoff/sampling_core.toml` the drawn core. Only a
+last line of SIGNOFF PASS is signed off; anything else, whatever the rows above it say, is
+not. It also needs xschem, Magic, KLayout, ngspice 45 with the IHP SG13G2 kit under
+$PDK_ROOT, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, and make. `.ci/run`
+installs the packages and calls `make check`.
 
-CI time: `.ci/run` prints "make check took N s" last. On 2026-12-22, on a clean clone with an
-empty HOME on this machine (2 cores), make check took 634 s and `.ci/run` 10 min 38 s in all;
-it ended SIGNOFF OPEN, with the rows of signoff/pending open.
+CI time: `.ci/run` prints "make check took N s" last. CI_RECORD
