@@ -1,6 +1,6 @@
 * firn-hold sim bench
 .include benches/stage_fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * row timing, first row after the wake count
 .param row0=850n row=600n

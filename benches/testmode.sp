@@ -1,6 +1,6 @@
 * firn-hold testmode bench
 .include benches/stage_fixture.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 
 * Two stages on the same phases: the fixture's stage with its bus wires starting at 0 V,
 * and a second one whose bus wires start at 1.32 V. They share only the sequencer, the

@@ -1,6 +1,6 @@
 * firn-hold wake bench
 .include benches/stage_fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * Stored charge of a long sleep: the floating CMFB refresh capacitors have leaked to
 * VSS on both plates, while the clamps hold the sense capacitors.

@@ -780,3 +780,15 @@ power-on, and the run starts with every node at 0 V again; that run passed its f
 point at fast. At fast it gives the highest
 output 0.600 V while VDDL is absent, 0.05 uA from the test voltages and a first-row error of
 3.4 mV.
+
+Bench run time in CI
+--------------------
+
+In the CI run of 2026-12-23 on a clean clone (8 cores, eight runs side by side), the sim
+bench took 183 to 194 s at one corner and the testmode bench up to 182 s, against the
+3 minutes that any bench but the power bench may take. With KLU, which the tool notes give
+as right and faster for a transient, a run of sim and testmode at the four corners, eight
+runs side by side, took 163 to 174 s for sim and 140 to 158 s for testmode, with the same
+figures to the third digit (gain 2.0018 / 2.0001 / 1.9996 / 2.0035, settling 128.0 / 123.1
+/ 160.4 / 135.5 ns). The sim, testmode and wake benches now use KLU. The power bench took
+346 s in that CI run, within its 8 minutes.
