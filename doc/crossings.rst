@@ -53,9 +53,9 @@ signoff/firn_hold.toml and adds these corners):
 
 The benches are stability (amplifier and bias), level_shifter, vddl_detector and sim (the
 whole stage, the shortest bench that holds the sampling core and the sequencer). The run
-below is ``make crossings JOBS=5`` of 2026-12-23 on this design: the stage on the schematic
-with sampling_core extracted from its layout. It took 6 min 18 s with other runs on the
-machine. Every one of the 24 runs gave its figures.
+below is ``make crossings JOBS=8`` of 2026-12-23 on this design: the stage on the schematic
+with sampling_core extracted from its layout. It took about 3 minutes with nothing else on
+the machine. Every one of the 24 runs gave its figures.
 
 Results
 -------
@@ -72,14 +72,14 @@ Whole stage, sim bench (rows gain, settling, function, output_common_mode):
      - Common mode error
    * - fast_hot_low
      - 2.0023
-     - 138.2 ns
+     - 138.1 ns
      - 1.84 mV
      - 1.68 mV
    * - fast_cold_high
      - 2.0040
-     - 105.3 ns
-     - 3.29 mV
-     - 2.95 mV
+     - 105.5 ns
+     - 3.28 mV
+     - 2.96 mV
    * - typical_cold
      - 2.0018
      - 114.3 ns
@@ -97,7 +97,7 @@ Whole stage, sim bench (rows gain, settling, function, output_common_mode):
      - 1.09 mV
    * - fast_wcs
      - 2.0023
-     - 150.3 ns
+     - 150.9 ns
      - 3.25 mV
      - 2.96 mV
 

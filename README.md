@@ -36,8 +36,9 @@ kit's transistor-level sg13g2 cells.
 Figures from `signoff run signoff/firn_hold.toml` on 2026-12-23 in this checkout, with the
 stage on the schematic (xschem netlists of the leaves, kit models, estimated wire loads
 between leaves) and sampling_core extracted from its layout. None is from the model, which
-is not built. Corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C), slow_hot (ss,
-3.0 V, 85 C) and fast (ff, 3.6 V, 85 C), in that order in each row.
+is not built. Corners, in this order in each row: typical (tt, 3.3 V, 27 C, VDDL 1.2 V),
+slow (ss, 3.0 V, -20 C, VDDL 1.08 V, passives wcs), slow_hot (ss, 3.0 V, 85 C, VDDL 1.08 V,
+passives wcs) and fast (ff, 3.6 V, 85 C, VDDL 1.32 V, passives bcs).
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
