@@ -1,6 +1,7 @@
 * firn-hold sim bench
 .include benches/stage_fixture.spice
-.options method=gear reltol=1e-4 klu
+* reltol 2e-4 and KLU keep a run under 3 minutes in CI; settling moved 0.1 ns from 1e-4
+.options method=gear reltol=2e-4 klu
 
 * row timing, first row after the wake count
 .param row0=850n row=600n

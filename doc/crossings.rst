@@ -55,7 +55,10 @@ The benches are stability (amplifier and bias), level_shifter, vddl_detector and
 whole stage, the shortest bench that holds the sampling core and the sequencer). The run
 below is ``make crossings JOBS=8`` of 2026-12-23 on this design: the stage on the schematic
 with sampling_core extracted from its layout. It took about 3 minutes with nothing else on
-the machine. Every one of the 24 runs gave its figures.
+the machine. Every one of the 24 runs gave its figures. The sim bench's figures below come
+from a rerun of its six crossings (``signoff sim benches/crossings.toml sim`` with the six
+crossings, -j 4) after its reltol went from 1e-4 to 2e-4 (design notes, "Bench run time in
+CI"); the other three benches were not changed.
 
 Results
 -------
@@ -72,9 +75,9 @@ Whole stage, sim bench (rows gain, settling, function, output_common_mode):
      - Common mode error
    * - fast_hot_low
      - 2.0023
-     - 138.1 ns
-     - 1.84 mV
-     - 1.68 mV
+     - 136.5 ns
+     - 1.83 mV
+     - 1.69 mV
    * - fast_cold_high
      - 2.0040
      - 105.5 ns
@@ -82,24 +85,24 @@ Whole stage, sim bench (rows gain, settling, function, output_common_mode):
      - 2.96 mV
    * - typical_cold
      - 2.0018
-     - 114.3 ns
+     - 113.2 ns
      - 2.25 mV
-     - 2.06 mV
+     - 2.07 mV
    * - typical_hot
      - 2.0014
-     - 147.5 ns
-     - 2.21 mV
-     - 1.97 mV
+     - 148.0 ns
+     - 2.23 mV
+     - 1.98 mV
    * - slow_bcs
      - 2.0007
-     - 109.9 ns
-     - 1.12 mV
-     - 1.09 mV
+     - 109.3 ns
+     - 1.11 mV
+     - 1.08 mV
    * - fast_wcs
      - 2.0023
-     - 150.9 ns
-     - 3.25 mV
-     - 2.96 mV
+     - 150.6 ns
+     - 3.23 mV
+     - 2.94 mV
 
 All met: settling is within the 170 ns budget (design review R13) at every crossing.
 

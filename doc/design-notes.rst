@@ -792,3 +792,30 @@ runs side by side, took 163 to 174 s for sim and 140 to 158 s for testmode, with
 figures to the third digit (gain 2.0018 / 2.0001 / 1.9996 / 2.0035, settling 128.0 / 123.1
 / 160.4 / 135.5 ns). The sim, testmode and wake benches now use KLU. The power bench took
 346 s in that CI run, within its 8 minutes.
+
+The next CI run, with KLU, still took 180 s for sim at fast and 188 s for poweron at
+typical. Alone on the machine the two took 154 and 158 s. Runs of one corner each, alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run time
+     - Figures
+   * - sim at fast, reltol 1e-4 to 2e-4
+     - 124 s
+     - settling 135.43 ns (135.54), level error 3.219 mV (3.228)
+   * - sim at fast, print step 2 ns to 10 ns
+     - 147 s
+     - settling 142.3 ns: the coarser step moved the figure, not taken
+   * - poweron at typical, reltol 1e-4 to 1e-3
+     - 108 s
+     - first row 1.62 mV (1.72); lost at slow_hot 57 ns into the run, not taken
+   * - poweron at typical, print step 5 ns to 20 ns
+     - 127 s
+     - first row 1.73 mV (1.72)
+
+The sim bench now runs with reltol 2e-4 (at the four corners, side by side with four other
+runs: 2 minutes, settling 128.1 / 123.1 / 159.5 / 135.4 ns), and the poweron bench with a
+20 ns print step (134 to 142 s at the four corners with seven other runs, figures within
+0.03 mV of the 5 ns step).
