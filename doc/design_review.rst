@@ -21,15 +21,15 @@ four corners (typical, slow, slow_hot, fast, in that order), unless a line says 
      - A kit clock-gate cell (sg13g2_lgcp_1) stops the sequencer's clock in sleep; SLEEP
        falling reopens it.
      - sleep bench, fast corner, sequencer as kit transistor cells, CLK running:
-       1.50 uA against 2 uA with the VDDL-good detector, met. power bench, typical, same
-       netlist: 0.484 mW against 0.6 mW, met.
+       1.49 uA against 2 uA with the VDDL-good detector, met. power bench, typical, same
+       netlist: 0.483 mW against 0.6 mW, met.
    * - R2 CMFB charge at wake
      - The sense capacitors woke with wrong charge and the first rows carried common-mode
        error.
      - high
      - CLAMP holds the outputs on VCM and the CMFB control node on VCMB from power-down to
        the end of the wake count.
-     - sim bench starts from power-down: function 2.25 / 1.29 / 1.33 / 3.23 mV, met. wake
+     - sim bench starts from power-down: function 2.27 / 1.28 / 1.33 / 3.22 mV, met. wake
        bench starts with the refresh capacitors at 0 V: row 1 common mode 0.5986 / 0.5997 /
        0.5999 / 0.5972 V.
    * - R3 SAMPLE before AZ
@@ -68,8 +68,8 @@ four corners (typical, slow, slow_hot, fast, in that order), unless a line says 
      - A VDDL-good detector in the 3.3 V domain forces every shifter into the safe state
        (SET or CLEAR, chosen per phase) and cuts its inputs until VDDL is good.
      - poweron bench, VDD first and VDDL first, every corner: highest output 0.611 /
-       0.678 / 0.600 / 0.600 V against 1.32 V, test-voltage current 0.089 / 0.203 / 0.060 /
-       0.047 uA against 1 uA, first-row error 1.72 / 0.31 / 0.23 / 3.43 mV against 30 mV;
+       0.678 / 0.600 / 0.600 V against 1.32 V, test-voltage current 0.089 / 0.204 / 0.060 /
+       0.046 uA against 1 uA, first-row error 1.73 / 0.32 / 0.25 / 3.44 mV against 30 mV;
        vddl_detector bench: no shifter outside the safe state at VDDL 0.7 V.
    * - R8 wake timing
      - A wake timed from SLEEP with 16 cycles left row 1 alone right.
@@ -124,14 +124,14 @@ four corners (typical, slow, slow_hot, fast, in that order), unless a line says 
      - Settling was 176 / 168 / 191 ns against 200 ns before extraction and the crossings.
      - high
      - 72 uA tail and the resized pair, with sampling_core extracted.
-     - sim bench with the core extracted: 127.3 / 122.8 / 160.3 / 135.6 ns, within the
+     - sim bench with the core extracted: 128.1 / 123.1 / 159.5 / 135.4 ns, within the
        170 ns budget at every corner; crossings in doc/crossings.rst.
    * - R14 output common mode
      - The held outputs sat 16 mV below 0.6 V.
      - medium
      - PMOS sources in 2 um fingers, refresh switches with dummies on all four plates, and
        0.4/0.45 um dummies on CMC, sized from runs (design notes).
-     - sim bench, project row output_common_mode: 2.03 / 1.29 / 1.27 / 3.23 mV against
+     - sim bench, project row output_common_mode: 2.05 / 1.28 / 1.27 / 3.22 mV against
        5 mV, met; wake bench row 1 common mode as for R2.
    * - R15 bench hygiene
      - testmode held a hand copy of the stage; every deck repeated its includes.
@@ -170,7 +170,8 @@ four corners (typical, slow, slow_hot, fast, in that order), unless a line says 
      - About 100 CPU-minutes of CI against a 30-minute aim.
      - medium
      - Benches kept short; the pedestal's samples and the corners run side by side.
-     - CI_REVIEW
+     - .ci/run on a clean clone, 2026-12-23, 8 cores: 822 s in all, the power bench 316 s,
+       every other bench run 165 s or less at one corner, met. Not run on 2 cores.
    * - R21 dummy timing
      - AZ_B rose before AZ fell at the switches, so the dummies drew their charge through the
        closed AZ switches.

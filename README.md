@@ -33,9 +33,10 @@ kit's transistor-level sg13g2 cells.
 
 ## Results
 
-Figures from `signoff run signoff/firn_hold.toml` on 2026-12-23 in this checkout, with the
-stage on the schematic (xschem netlists of the leaves, kit models, estimated wire loads
-between leaves) and sampling_core extracted from its layout. None is from the model, which
+Figures from `signoff run signoff/firn_hold.toml` in `.ci/run` on a clean clone with an
+empty HOME, on 2026-12-23, with the stage on the schematic (xschem netlists of the leaves,
+kit models, estimated wire loads between leaves) and sampling_core extracted from its
+layout. None is from the model, which
 is not built. Corners, in this order in each row: typical (tt, 3.3 V, 27 C, VDDL 1.2 V),
 slow (ss, 3.0 V, -20 C, VDDL 1.08 V, passives wcs), slow_hot (ss, 3.0 V, 85 C, VDDL 1.08 V,
 passives wcs) and fast (ff, 3.6 V, 85 C, VDDL 1.32 V, passives bcs).
@@ -43,14 +44,14 @@ passives wcs) and fast (ff, 3.6 V, 85 C, VDDL 1.32 V, passives bcs).
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | gain | 1.97 to 2.03 | 2.0018 / 2.0001 / 1.9996 / 2.0035 | sim |
-| settling to 0.1% | 200 ns max | 127.3 / 122.8 / 160.3 / 135.6 ns | sim |
-| function (level error) | 30 mV max | 2.25 / 1.29 / 1.33 / 3.23 mV | sim |
+| settling to 0.1% | 200 ns max | 128.1 / 123.1 / 159.5 / 135.4 ns | sim |
+| function (level error) | 30 mV max | 2.27 / 1.28 / 1.33 / 3.22 mV | sim |
 | pedestal | -5 to 5 mV | abs(mean) + 3 sigma 1.69 mV (mean +0.14 mV, sigma 0.52 mV), 30 of 30 samples | pedestal, typical |
 | wake | 2 us max | 1.29 us at every corner | wake |
 | test step VT1 error | -3 to 3 % | -0.19 / -0.20 / -0.11 / -0.18 % | testmode |
 | test step VT2 error | -3 to 3 % | -0.22 / -0.22 / -0.18 / -0.23 % | testmode |
-| sleep current | 2 uA max at fast | 1.50 uA | sleep, fast |
-| active power | 0.6 mW max at typical | 0.484 mW | power, typical |
+| sleep current | 2 uA max at fast | 1.49 uA | sleep, fast |
+| active power | 0.6 mW max at typical | 0.483 mW | power, typical |
 | loop phase margin | 60 deg min | 68.3 / 68.3 / 69.1 / 68.0 deg | stability |
 | CM phase margin | 45 deg min | 80.5 / 80.7 / 80.9 / 80.4 deg | stability |
 | startup | 2 us max | 0.31 / 0.33 / 0.35 / 0.30 us | startup |
@@ -61,10 +62,10 @@ The project's own rows, in signoff/firn_hold.toml:
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | open-loop gain, one output at 0.28 V | 66 dB min | 66.6 / 68.7 / 61.9 / 62.4 dB, not met (pending) | stability |
-| held output common mode | 5 mV max | 2.03 / 1.29 / 1.27 / 3.23 mV | sim |
+| held output common mode | 5 mV max | 2.05 / 1.28 / 1.27 / 3.22 mV | sim |
 | highest output while VDDL is absent | 1.32 V max | 0.611 / 0.678 / 0.600 / 0.600 V | poweron |
-| largest current from VT1 or VT2 through power-on, wake and one row | 1 uA max | 0.089 / 0.203 / 0.060 / 0.047 uA | poweron |
-| first row after power-on, level error | 30 mV max | 1.72 / 0.31 / 0.23 / 3.43 mV | poweron |
+| largest current from VT1 or VT2 through power-on, wake and one row | 1 uA max | 0.089 / 0.204 / 0.060 / 0.046 uA | poweron |
+| first row after power-on, level error | 30 mV max | 1.73 / 0.32 / 0.25 / 3.44 mV | poweron |
 | VDDL-good release | 0.85 to 1.0 V | 0.927 / 0.941 / 0.883 / 0.932 V | vddl_detector |
 | VDDL-good assert | 0.7 V min | 0.869 / 0.890 / 0.816 / 0.865 V | vddl_detector |
 | detector current | 0.2 uA max at fast | 0.10 uA | vddl_detector, fast |
@@ -81,7 +82,12 @@ samples gave a value and none needed the transient fallback. Run on 2026-12-23 o
 design with `make mc JOBS=7`, in 38 minutes on 8 cores.
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges,
-outside CI. doc/crossings.rst records each result with its run.
+outside CI. doc/crossings.rst records each result with its run: every row is met at every
+crossing except the open-loop gain at the three crossings at 85 C (62.1 to 62.4 dB).
+
+`signoff sim` words each row as met "on the schematic" even where sampling_core is
+extracted; its last line names the cells simulated from their schematics, and sampling_core
+is not among them.
 
 Rows not met, and the parts not built yet (the Python model, the sequencer's signoff bench
 and flow, two planted faults, the datasheet), are listed with their figures in
@@ -120,4 +126,9 @@ not. It also needs xschem, Magic, KLayout, ngspice 45 with the IHP SG13G2 kit un
 $PDK_ROOT, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, and make. `.ci/run`
 installs the packages and calls `make check`.
 
-CI time: `.ci/run` prints "make check took N s" last. CI_RECORD
+CI time: `.ci/run` prints "make check took N s" last. On 2026-12-23, on a clean clone with
+an empty HOME on this machine (8 cores, AMD EPYC), make check took 819 s and `.ci/run` 822 s
+(13.7 minutes) in all. It ended SIGNOFF OPEN for firn_hold, with the rows of signoff/pending
+open, and SIGNOFF PASS for sampling_core, exit status 0. The longest bench run at one corner
+was the power bench's at 316 s; every other run took 165 s or less. A 2-core machine was not
+tried.
