@@ -43,9 +43,8 @@ xbench_b col_b outp_b outn_b hold_p_b hold_n_b tbusp_b tbusn_b vt1_b vt2_b az cm
 .ic v(xbench_a.vref)=0.55 v(xbench_a.vcm)=0.6 v(vt1_a)=0.15 v(vt2_a)=0.3
 + v(xbench_b.vref)=0.55 v(xbench_b.vcm)=0.6 v(vt1_b)=0.15 v(vt2_b)=0.3
 
-* The level servos of the bench columns start on their levels, so that the operating point
-* starts near its answer: from 0 V their gain of 100 drives each diffusion level to tens of
-* volts.
+* The level servos of the bench columns start on their levels: started from 0 V at t = 0,
+* their gain of 100 drives each diffusion level to tens of volts.
 .ic v(xcolumn_a.xservo_reset.column)=0.75 v(xcolumn_a.level_reset)=1.68 v(xcolumn_a.bias)=1
 + v(xcolumn_a.xservo_signal.column)=0.45 v(xcolumn_a.level_signal)=1.38
 + v(xcolumn_b.xservo_reset.column)=0.75 v(xcolumn_b.level_reset)=1.68 v(xcolumn_b.bias)=1
@@ -66,8 +65,8 @@ save rst_n az tx sample vdd_a vddl_a vdd_b vddl_b col_a outp_a outn_a hold_p_a h
 + v.xbench_b.xreferences.vt1_source#branch v.xbench_b.xreferences.vt2_source#branch
 * Every node of the stages and of the bench starts at 0 V, as at power-on, and every rail
 * rises from 0 V, so the run starts from there with no operating point. The bench
-* references start at their own values. With the bench's rails already up at 0 s, the
-* first time point failed at fast (design notes).
+* references and the level servos start at their own values (above). With the bench's
+* rails already up at 0 s, the first time point failed at fast (design notes).
 * A 20 ns print step lets the quiet ramps take long steps; the figures moved under 0.03 mV.
 tran 20n 24.5u uic
 let i_vt1_a = -i(v.xbench_a.xreferences.vt1_source)
