@@ -1,0 +1,1 @@
+"""Python model of the firn-hold stage and its fit from block simulations."""
