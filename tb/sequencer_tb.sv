@@ -306,13 +306,34 @@ module sequencer_tb;
     sleep = 1'b0;
     cycles(40);
 
+    $display("sequencer_tb: sleep during the wake count");
+    sleep = 1'b1;
+    wait_phase(OFF, 20);
+    cycles(5);
+    sleep = 1'b0;
+    wait_phase(WAKING, 10);
+    cycles(4);
+    sleep = 1'b1;
+    wait_phase(OFF, 20);
+    if (ready !== 1'b0) fail("ready high after a wake cut short");
+    check_stopped("power-down after a wake cut short");
+
+    $display("sequencer_tb: one-cycle SLEEP low pulse in power-down");
+    sleep = 1'b0;
+    cycles(1);
+    sleep = 1'b1;
+    wait_phase(WAKING, 10);
+    wait_phase(OFF, 20);
+    check_stopped("power-down after a SLEEP low pulse");
+
     $display("sequencer_tb: sleep and timed wake");
     sleep = 1'b1;
     wait_phase(OFF, 20);
     cycles(5);
     timed_wake("wake 2");
 
-    $display("sequencer_tb: test mode entry");
+    $display("sequencer_tb: test mode entry mid-row");
+    while (!(phase == IN_ROW && cycle == 3)) @(negedge clk);
     test = 1'b1;
     wait_phase(PRECHARGING, 20);
     wait_rows(7);
@@ -326,14 +347,16 @@ module sequencer_tb;
     start = 1'b1;
     wait_rows(2);
 
-    $display("sequencer_tb: leaving test mode");
+    $display("sequencer_tb: leaving test mode mid-row");
+    while (!(phase == IN_ROW && test_on && cycle == 10)) @(negedge clk);
     test = 1'b0;
     wait_rows(3);
     if (tbus !== 1'b0) fail("tbus closed after test mode");
 
-    $display("sequencer_tb: sleep in test mode");
+    $display("sequencer_tb: sleep mid-row in test mode");
     test = 1'b1;
     wait_rows(2);
+    while (!(phase == IN_ROW && test_on && cycle == 12)) @(negedge clk);
     sleep = 1'b1;
     wait_phase(OFF, 40);
     check_stopped("power-down from test mode");
