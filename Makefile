@@ -12,7 +12,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
 .PHONY: all netlist rtl sequencer-test sim mc pairs testmode crossings check test layout layout-png
-.PHONY: model datasheet clean
+.PHONY: model model-records model-temperature datasheet clean
 
 all: netlist rtl
 
@@ -54,17 +54,19 @@ sequencer-test: build/sequencer_tb.vvp build/sequencer_gates_tb.vvp
 	vvp -n build/sequencer_gates_tb.vvp
 
 # one bench at one corner
-sim: netlist rtl
+sim: netlist rtl build/sampling_core.gds
+	@echo "$(CORNER) $(TEMP)" > build/sim_corner
 	signoff sim $(CONFIG) sim --corner $(CORNER) $(AT)
 
-mc: netlist rtl
-	signoff sim $(CONFIG) pedestal --corner typical --samples $(SAMPLES) -j $(JOBS)
+mc: netlist rtl build/sampling_core.gds
+	signoff sim $(CONFIG) pedestal --corner typical --samples $(SAMPLES) -j $(JOBS) --out build/signoff/mc
+	python3 -m measure.mc_record build/signoff/mc doc/records/pedestal_mc.csv --samples $(SAMPLES)
 
 # kit pair mismatch for sizing matched devices
 pairs:
 	python3 benches/pair_mismatch.py --seeds 200 --jobs $(JOBS)
 
-testmode: netlist rtl
+testmode: netlist rtl build/sampling_core.gds
 	signoff sim $(CONFIG) testmode --corner $(CORNER) $(AT)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
@@ -99,8 +101,39 @@ check: netlist rtl build/sampling_core.gds test sequencer-test
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
-model datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# sequencer bench and stock OpenROAD flow, as signoff runs them
+.PHONY: sequencer-bench flow
+
+sequencer-bench:
+	python3 -m measure.sequencer
+
+flow:
+	flow/run.sh
+
+# Python model at the corner and temperature of the last make sim
+model: netlist rtl build/sampling_core.gds
+	@test -s build/sim_corner || { echo "make model: run make sim first"; exit 1; }
+	@set -e; read corner temp < build/sim_corner; \
+	  signoff sim $(CONFIG) model --corner $$corner $${temp:+--at temp=$$temp} --out build/signoff/model; \
+	  python3 -m model.records show build/signoff/model
+
+# model records at the CI corners and over temperature, outside CI
+MODEL_TEMPERATURES := -20,0,27,55,85
+
+model-records: netlist rtl build/sampling_core.gds
+	signoff sim $(CONFIG) model --corner typical,slow,slow_hot,fast --out build/signoff/model_records -j $(JOBS)
+	python3 -m model.records corners build/signoff/model_records
+
+model-temperature: netlist rtl build/sampling_core.gds
+	signoff sim benches/model_records.toml model_blocks --corner typical,slow,fast \
+	  --at temp=$(MODEL_TEMPERATURES) --out build/signoff/model_temperature -j $(JOBS)
+	python3 -m model.records temperature build/signoff/model_temperature
+
+# datasheet from the last signoff run and the records in doc/records
+SIGNOFF_RUN ?= build/signoff/firn_hold
+
+datasheet:
+	python3 doc/datasheet.py $(SIGNOFF_RUN)
 
 clean:
 	rm -rf build

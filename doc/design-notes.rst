@@ -819,3 +819,64 @@ The sim bench now runs with reltol 2e-4 (at the four corners, side by side with 
 runs: 2 minutes, settling 128.1 / 123.1 / 159.5 / 135.4 ns), and the poweron bench with a
 20 ns print step (134 to 142 s at the four corners with seven other runs, figures within
 0.03 mV of the 5 ns step).
+
+Held gain above the capacitor ratio
+-----------------------------------
+
+The sim bench gives a gain of 2.0018 at typical and 2.0035 at fast, while the extracted
+core's Cs/Cf is 1.9995 to 2.0000 and a finite loop gain can only take the gain below it.
+The first model, Cs/Cf/(1 + 1/(A·beta)) with beta from the capacitances, gave 1.9968 at
+typical. Two causes were found in the sim bench's waveforms (typical, extracted core):
+
+* The amplifier's own outputs, read 3 ns before SAMPLE falls, give a gain of 1.9955. The
+  held outputs give 2.0018, so the column ADC adds 0.32%. Its transmission gate takes
+  channel charge that depends on the level at which it opens, and the hold step grows
+  with the output (1.86 mV at a 0.6 V output at typical, 2.66 mV at fast, model bench).
+* The amplifier's input-to-output capacitance (0.29 fF at mid swing, 0.44 to 0.65 fF
+  with one output at 0.3 V) adds to Cf. With it, the model's error at mid swing matches
+  the amplify loop gain of 513 that the stability bench and the model bench measure.
+
+The model now carries both, each from its own block simulation, and agrees with the short
+stage run within 0.016% at the four CI corners (model bench, doc/records/model_agreement.csv).
+The circuit is unchanged, because the gain row is met with 1.4% to spare.
+
+Operating point of the model's amplify copies at fast
+-----------------------------------------------------
+
+The amplify copies of the model bench's loop deck first took their CMC level from a servo
+of gain 1 through 100 Gohm, as the stability bench does. At fast the operating point failed
+(gmin and source stepping) and the transient started with both outputs near 0.91 V, so the
+hold-step copies spanned 6 mV instead of 0.6 V and the bench stopped. The servo now has a
+gain of 100 through 1 Gohm in every model deck. The copies then converge at every corner
+with the common mode within 1 mV of 0.6 V, and the open-loop gain at typical moved by 0.02%
+at mid swing and 0.3% at a 0.6 V output.
+
+Model fit at slow and 0 C
+-------------------------
+
+The first make model-temperature run gave a model gain of 1.847 at slow and 0 C against
+2.000 at -20 C and 27 C. The operating point of the amplifier deck had failed (a singular
+matrix at the open-loop outputs, then failed source stepping), ngspice carried on with
+its AC analysis and exited 0, and the fit read a feedback capacitance of 40.9 fF at every
+output. The model bench now fails any block run whose log reports failed source stepping,
+an aborted simulation or an error, and the amplifier deck starts each copy's outputs at
+their level. The deck then converges at slow and 0 C (open-loop gain 72.0 dB at mid swing),
+and the typical corner's fit is unchanged to the printed digits.
+
+Model amplifier deck at slow and -20 C
+--------------------------------------
+
+Once the amplifier deck started each copy's outputs at their level, the model bench failed
+at slow and -20 C: with KLU, the operating point of the nineteen amplifier copies stopped on
+a singular matrix and gmin and source stepping both failed. Without KLU the same deck
+converges by dynamic gmin stepping in 21 s, and at typical it gives the same open-loop gains
+and feedback capacitances to six digits as with KLU. The deck now runs without KLU.
+
+Model linearity not measured in CI
+----------------------------------
+
+The first CI run with the model bench printed linearity_mv = 0.020055 at slow, and signoff
+left the stretch row unmeasured, because a figure that small against a 2 mV limit looks
+like one printed without its unit's prefix. The model's deviation from a line really is
+about 20 uV at slow, so the model bench now lists linearity_mv under as_printed. The bench
+rerun at slow then gave 0.0201 mV, met.

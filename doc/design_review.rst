@@ -170,8 +170,9 @@ four corners (typical, slow, slow_hot, fast, in that order), unless a line says 
      - About 100 CPU-minutes of CI against a 30-minute aim.
      - medium
      - Benches kept short; the pedestal's samples and the corners run side by side.
-     - .ci/run on a clean clone, 2026-12-23, 8 cores: 822 s in all, the power bench 316 s,
-       every other bench run 165 s or less at one corner, met. Not run on 2 cores.
+     - .ci/run on a clean clone, 2026-12-23, 8 cores, with the model, sequencer and flow
+       benches and four planted faults: 951 s in all, the power bench 280 s, every other
+       bench run 137 s or less at one corner, met. Not run on 2 cores.
    * - R21 dummy timing
      - AZ_B rose before AZ fell at the switches, so the dummies drew their charge through the
        closed AZ switches.
@@ -182,3 +183,36 @@ four corners (typical, slow, slow_hot, fast, in that order), unless a line says 
      - level_shifter bench at the AZ load: 0.44 to 0.63 ns of overlap before, a gap of
        0.116 / 0.174 / 0.197 / 0.077 ns after (project row dummy_timing), met. Pedestal mean
        at typical without mismatch +0.041 mV before, +0.002 mV after (design notes).
+   * - Sequencer, case 1: SLEEP at the clock gate
+     - SLEEP reaches the enable of the root clock gate straight from the pin, so a SLEEP fall
+       close to a CLK rise can leave the gate's latch metastable and cut a short pulse of the
+       gated clock.
+     - low
+     - None needed. Such a pulse can only come while the sequencer is in power-down with its
+       synchroniser full, where every register but the synchroniser's first stage has its
+       input equal to its output and cannot change. That first stage takes SLEEP
+       asynchronously already. Read from the RTL, not shown by simulation.
+     - sequencer bench: the wake cases (START high and low, a short SLEEP pulse, a one-cycle
+       SLEEP low pulse in power-down, sleep during the wake count) pass on the RTL and on the
+       gates; the flow times SLEEP as an input with 10 ns of external delay.
+   * - Sequencer, case 2: routed netlist
+     - The flow synthesises the RTL itself, so the routed netlist is not the one that the
+       testbenches and the analog benches simulate.
+     - medium
+     - The flow bench runs the self-checking testbench and the reset test on the routed
+       netlist with the kit's cell models, and fails if either reports a failure or an
+       unknown output.
+     - flow bench, signoff sim: both testbenches pass on the routed netlist, route violations
+       0, worst setup slack 37.93 ns and hold slack 0.186 ns at the slow and fast corners
+       with a 5% derate.
+   * - Model, case 1: held gain above the capacitor ratio
+     - The sim bench's held gain is 0.1 to 0.2% above the extracted Cs/Cf, which a finite
+       loop gain alone cannot give, so a model of Cs/Cf and A·beta alone missed it.
+     - medium
+     - The model carries the column ADC's hold step, which grows with the output, and the
+       amplifier's input-to-output capacitance, each from its own block simulation
+       (model bench). The circuit is unchanged, because the gain row is met with 1.4% to
+       spare.
+     - model bench, model gain against the stage's four-row run on transistors: -0.003 / -0.013 / +0.010 / +0.015 %
+       against 0.5%, met. The planted fault vbnc_diode_width moves the model's linearity
+       at typical from 0.105 to 5.17 mV and is caught by the gain row.

@@ -29,17 +29,19 @@ test_network. The stage (spice/firn_hold.spice) joins them with the estimated wi
 the nets between them. sampling_core is drawn (layout/sampling_core.tcl) and every stage
 bench simulates its extracted netlist. The sequencer is rtl/sequencer.sv; benches run it in
 Icarus through d_cosim, and the sleep and power benches run it as its Yosys netlist on the
-kit's transistor-level sg13g2 cells.
+kit's transistor-level sg13g2 cells. The kit's stock OpenROAD flow places and routes it
+(flow/). The stage's Python model (model/, doc/model.rst) takes its parameters from block
+simulations at each corner. doc/datasheet.md is the datasheet.
 
 ## Results
 
 Figures from `signoff run signoff/firn_hold.toml` in `.ci/run` on a clean clone with an
 empty HOME, on 2026-12-23, with the stage on the schematic (xschem netlists of the leaves,
 kit models, estimated wire loads between leaves) and sampling_core extracted from its
-layout. None is from the model, which
-is not built. Corners, in this order in each row: typical (tt, 3.3 V, 27 C, VDDL 1.2 V),
-slow (ss, 3.0 V, -20 C, VDDL 1.08 V, passives wcs), slow_hot (ss, 3.0 V, 85 C, VDDL 1.08 V,
-passives wcs) and fast (ff, 3.6 V, 85 C, VDDL 1.32 V, passives bcs).
+layout. The model rows compare the model with the transistors, and the sequencer and flow
+rows come from Icarus and OpenROAD. Corners, in this order in each row: typical (tt, 3.3 V,
+27 C, VDDL 1.2 V), slow (ss, 3.0 V, -20 C, VDDL 1.08 V, passives wcs), slow_hot (ss, 3.0 V,
+85 C, VDDL 1.08 V, passives wcs) and fast (ff, 3.6 V, 85 C, VDDL 1.32 V, passives bcs).
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
@@ -56,6 +58,22 @@ passives wcs) and fast (ff, 3.6 V, 85 C, VDDL 1.32 V, passives bcs).
 | CM phase margin | 45 deg min | 80.5 / 80.7 / 80.9 / 80.4 deg | stability |
 | startup | 2 us max | 0.31 / 0.33 / 0.35 / 0.30 us | startup |
 | input noise (stretch) | 350 uV max | 246 / 220 / 261 / 277 uV, from .noise | noise |
+| model gain against the transistors | -0.5 to 0.5 % | -0.003 / -0.013 / +0.010 / +0.015 % | model |
+| linearity over 0.6 V (stretch), on the model | 2 mV max at slow | 0.020 mV | model, slow |
+| sequencer testbench failures | 0 max | 0 (RTL and gates) | sequencer |
+| sequencer outputs unknown after reset | 0 max | 0 (16 input cases, RTL and gates) | sequencer |
+| route violations in the stock OpenROAD flow | 0 max | 0 | flow |
+| setup slack, slow and fast Liberty, 5% derate | 0 ns min | 37.93 ns | flow |
+| hold slack, slow and fast Liberty, 5% derate | 0 ns min | 0.186 ns | flow |
+
+The model bench fits the model from block simulations at each corner and compares its gain
+with a four-row run of the whole stage on transistors at the same corner. The model carries
+two terms that set the held gain's last few tenths of a percent: the amplifier's
+input-to-output capacitance, which adds to Cf, and the column ADC's hold step, which grows
+with the output (doc/model.rst). The sequencer bench runs the self-checking testbench and
+the reset test in Icarus on the RTL and on the synthesised gates. The flow bench routes the
+sequencer, times it on the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and
+runs both testbenches on the routed netlist.
 
 The project's own rows, in signoff/firn_hold.toml:
 
@@ -75,11 +93,29 @@ sampling_core alone (`signoff run signoff/sampling_core.toml`): DRC and LVS clea
 ratio Cs/Cf of each side 1.9995 to 2.0000 from the extracted netlist at its four corners
 (2.000 within 0.3%), 104.1 x 118.0 um (12,282 um²).
 
+Four planted faults, each a patch that signoff applies to a copy (tests/faults/), were
+caught in the same CI run:
+
+| Fault | Slip | Row that catches it | Result under the fault |
+|---|---|---|---|
+| wide_cascode | NMOS cascodes drawn 1280 um wide instead of 128 um | loop_stability | 55.4 to 57.0 deg against 60 deg |
+| vbnc_diode_width | bias block's VBNC diode drawn 0.6 um wide instead of 6 um, so the cascodes leave saturation at the low output and the model's A(Vout) collapses there | gain | 1.9301 to 1.9807, three corners below 1.97 |
+| pixel_reset_with_az | PIXEL_RESET released on the edge where AZ opens | sequencer_bench | 104 failures |
+| ct_unit_in_cf | an OUTP unit drawn where a Ct unit belongs in the core, so one side has three Cf units (signoff/sampling_core.toml) | charge_ratio | Cs/Cf 1.3333 on that side against 2.000 within 0.3% |
+
 `make mc`, the pedestal's 200-sample fixed-seed mismatch run at typical on the schematic with
 the core extracted, gave abs(mean) + 3 sigma 2.07 mV against 5 mV (mean +0.10 mV, sigma
 0.66 mV, samples from -1.63 to +2.19 mV, column step within -0.16 to +0.14 mV). All 200
-samples gave a value and none needed the transient fallback. Run on 2026-12-23 on this
-design with `make mc JOBS=7`, in 38 minutes on 8 cores.
+samples gave a value and none needed the transient fallback. It was run on 2026-12-23 on
+this design with `make mc JOBS=3` beside other runs, in about 100 minutes, and its samples
+are in doc/records/pedestal_mc.csv. The record step was run again by hand with the same
+command after its first try stopped on a missing doc/records folder, which it now makes.
+
+`make model-records` and `make model-temperature` write the model's records in doc/records/
+(the four CI corners, and the gain from -20 to 85 C at the typical, slow and fast process
+corners). doc/model.rst gives their figures and runs. The model's gain stays within 2.00175
+to 2.00190 at typical, 2.00010 to 2.00020 at slow and 2.00400 to 2.00413 at fast process over
+temperature.
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges,
 outside CI. doc/crossings.rst records each result with its run: every row is met at every
@@ -89,8 +125,7 @@ crossing except the open-loop gain at the three crossings at 85 C (62.1 to 62.4 
 extracted; its last line names the cells simulated from their schematics, and sampling_core
 is not among them.
 
-Rows not met, and the parts not built yet (the Python model, the sequencer's signoff bench
-and flow, two planted faults, the datasheet), are listed with their figures in
+The one row not met, the open-loop gain at the lowest output, is listed with its figures in
 signoff/pending, which `make check` prints. The last `signoff run` result is the one to
 trust: the tables above are a record of single runs.
 
@@ -99,15 +134,22 @@ trust: the tables above are a record of single runs.
 ```
 make sim CORNER=slow TEMP=-20   # the whole stage from power-down through wake and six rows;
                                 # prints gain, pedestal and settling
+make model                      # fits the model at the corner of the last make sim and
+                                # prints its parameters and figures
 make check                      # builds from source, runs the tests and signoff run on every
                                 # configuration, then prints signoff/pending
+make datasheet                  # writes doc/datasheet.md and its plots from the last signoff
+                                # run (SIGNOFF_RUN=folder) and the records in doc/records
 ```
 
 `make netlist` writes the leaf netlists with xschem, `make rtl` builds the sequencer for
 d_cosim and as kit gates, `make sequencer-test` runs its testbench on the RTL and on the gates,
 `make testmode` runs the test-mode bench, `make mc` runs the pedestal's 200-sample
 fixed-seed mismatch run (`JOBS=N` sets the cores), `make pairs` runs the kit pair-mismatch
-runs that sized the matched devices, and `make crossings` runs the crossings.
+runs that sized the matched devices, and `make crossings` runs the crossings. `make
+sequencer-bench` and `make flow` run the sequencer bench and the flow as signoff does (the
+flow works in build/flow, about 90 s on 2 cores). `make datasheet` fails, naming the input,
+when the signoff run, a record or a docstring of model/stage.py is missing or unreadable.
 
 `make layout` draws sampling_core with the kit's Magic device generators, runs `signoff run
 signoff/sampling_core.toml` (DRC, LVS, extraction and the charge-ratio row), and runs the sim
@@ -123,12 +165,17 @@ signoff/firn_hold.toml` judges every locked row of the specification on the benc
 signoff/firn_hold.toml, and `signoff run signoff/sampling_core.toml` the drawn core. Only a
 last line of SIGNOFF PASS is signed off; anything else, whatever the rows above it say, is
 not. It also needs xschem, Magic, KLayout, ngspice 45 with the IHP SG13G2 kit under
-$PDK_ROOT, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, and make. `.ci/run`
+$PDK_ROOT, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME,
+Python 3 with NumPy, pytest and matplotlib, and make. `.ci/run`
 installs the packages and calls `make check`.
 
 CI time: `.ci/run` prints "make check took N s" last. On 2026-12-23, on a clean clone with
-an empty HOME on this machine (8 cores, AMD EPYC), make check took 819 s and `.ci/run` 822 s
-(13.7 minutes) in all. It ended SIGNOFF OPEN for firn_hold, with the rows of signoff/pending
-open, and SIGNOFF PASS for sampling_core, exit status 0. The longest bench run at one corner
-was the power bench's at 316 s; every other run took 165 s or less. A 2-core machine was not
-tried.
+an empty HOME on this machine (8 cores, AMD EPYC), make check took 948 s and `.ci/run` 951 s
+(15.9 minutes) in all, 5665 CPU-seconds. It ended SIGNOFF OPEN for firn_hold, with only the
+open-loop gain row of signoff/pending open, and SIGNOFF PASS for sampling_core, exit status
+0. The spec check took 698 s and the three faults of firn_hold 236 s. The longest bench run
+at one corner was the power bench's at 280 s; every other run took 137 s or less (the model
+bench 109 to 127 s, the flow 66 s). A 2-core machine was not tried. The figures in the tables
+above are from this run, and doc/datasheet.md was written from it. The same check on the
+commit that added the datasheet gave the same figures in 999 s, and `make datasheet` on that
+clone wrote doc/datasheet.md and its plots again byte for byte.
