@@ -171,8 +171,9 @@ four corners (typical, slow, slow_hot, fast, in that order), unless a line says 
      - medium
      - Benches kept short; the pedestal's samples and the corners run side by side.
      - .ci/run on a clean clone, 2026-12-23, 8 cores, with the model, sequencer and flow
-       benches and four planted faults: 951 s in all, the power bench 280 s, every other
-       bench run 137 s or less at one corner, met. Not run on 2 cores.
+       benches and four planted faults: 974 s in all, the power bench 287 s, every other
+       bench run 161 s or less at one corner, met. On two of the cores (taskset) the same
+       commit took 2983 s (49.7 minutes), met against 75 minutes on 2 cores.
    * - R21 dummy timing
      - AZ_B rose before AZ fell at the switches, so the dummies drew their charge through the
        closed AZ switches.

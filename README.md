@@ -170,12 +170,14 @@ Python 3 with NumPy, pytest and matplotlib, and make. `.ci/run`
 installs the packages and calls `make check`.
 
 CI time: `.ci/run` prints "make check took N s" last. On 2026-12-23, on a clean clone with
-an empty HOME on this machine (8 cores, AMD EPYC), make check took 948 s and `.ci/run` 951 s
-(15.9 minutes) in all, 5665 CPU-seconds. It ended SIGNOFF OPEN for firn_hold, with only the
-open-loop gain row of signoff/pending open, and SIGNOFF PASS for sampling_core, exit status
-0. The spec check took 698 s and the three faults of firn_hold 236 s. The longest bench run
-at one corner was the power bench's at 280 s; every other run took 137 s or less (the model
-bench 109 to 127 s, the flow 66 s). A 2-core machine was not tried. The figures in the tables
-above are from this run, and doc/datasheet.md was written from it. The same check on the
-commit that added the datasheet gave the same figures in 999 s, and `make datasheet` on that
-clone wrote doc/datasheet.md and its plots again byte for byte.
+an empty HOME on this machine (8 cores, AMD EPYC), make check took 971 s and `.ci/run` 974 s
+(16.2 minutes) in all, 5977 CPU-seconds (user and system). It ended SIGNOFF OPEN for
+firn_hold, with only the open-loop gain row of signoff/pending open, and SIGNOFF PASS for
+sampling_core, exit status 0. The spec check took 721 s and the three faults of firn_hold
+235 s. The longest bench run at one corner was the power bench's at 287 s; every other run
+took 161 s or less (the model bench 112 to 128 s, the flow 68 s). The same commit on a
+second clean clone, run on two of the cores (`taskset -c 0,1`, so that signoff and the flow
+saw 2 cores), took 2980 s for make check and 2983 s (49.7 minutes) for `.ci/run`, with the
+spec check at 2503 s and the faults at 458 s, and gave the same verdicts and figures. The
+figures in the tables above are from the 8-core run, and `make datasheet` on each clone
+wrote doc/datasheet.md and its plots byte for byte as they are committed.
