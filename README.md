@@ -125,6 +125,14 @@ crossing except the open-loop gain at the three crossings at 85 C (62.1 to 62.4 
 extracted; its last line names the cells simulated from their schematics, and sampling_core
 is not among them.
 
+Left out, and not run: the flow's GDS of the sequencer has not been through the kit's DRC,
+and the flow's own `make lvs`, which fails as installed, is not run (the flow bench checks
+routing, timing and the routed netlist in simulation only). In the stability and noise
+benches and the model's amplifier decks, the open-loop copies of the amplifier have their
+output common mode set at DC by a controlled source through 1 to 100 Gohm in place of the
+stage's own common-mode loop. The sim, wake, power, poweron, sleep, pedestal, testmode and
+model_stage benches run the whole stage with its own loop.
+
 The one row not met, the open-loop gain at the lowest output, is listed with its figures in
 signoff/pending, which `make check` prints. The last `signoff run` result is the one to
 trust: the tables above are a record of single runs.
