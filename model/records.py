@@ -52,13 +52,13 @@ def write(path, lines):
 
 def corner_records(out, records):
     folders = run_folders(out)
+    fitted = {corner: Parameters.load(pick(folders, corner) / "parameters.json") for corner in CI_CORNERS}
     source = "model bench (signoff sim signoff/firn_hold.toml model), sampling_core extracted, other leaves schematic"
 
     lines = header("model-records", source, "Every fitted model parameter at each CI corner.")
     lines.append("corner,parameter,value,unit")
     for corner in CI_CORNERS:
-        parameters = Parameters.load(pick(folders, corner) / "parameters.json")
-        lines += parameters.csv_lines(corner)
+        lines += fitted[corner].csv_lines(corner)
     write(records / "model_parameters.csv", lines)
 
     lines = header("model-records", source,
@@ -72,8 +72,7 @@ def corner_records(out, records):
         lines.append(f"{corner},{values['model_gain']:.6f},{values['transistor_gain']:.6f},{values['gain_error_pct']:.4f}")
     write(records / "model_agreement.csv", lines)
 
-    parameters = Parameters.load(pick(folders, "slow") / "parameters.json")
-    inputs, outputs = sweep(parameters)
+    inputs, outputs = sweep(fitted["slow"])
     slope, intercept, _ = line_deviation(inputs, outputs)
     lines = header("model-records", "model fitted by the model bench at slow (ss, 3.0 V, -20 C)",
                    f"Held differential output over a {SWING} V swing, its least-squares line and the deviation.")
@@ -87,8 +86,7 @@ def corner_records(out, records):
                    "Time from the start of the step to within 0.1% of a differential output step, amplifier loop only.")
     lines.append("corner,step_v,settle_ns")
     for corner in CI_CORNERS:
-        parameters = Parameters.load(pick(folders, corner) / "parameters.json")
-        lines += [f"{corner},{step},{parameters.settling(step) * 1e9:.2f}" for step in STEPS]
+        lines += [f"{corner},{step},{fitted[corner].settling(step) * 1e9:.2f}" for step in STEPS]
     write(records / "model_settling.csv", lines)
 
 
