@@ -388,17 +388,17 @@ def plot_settling(curves, path, source):
 
 
 def plot_pedestal(record, path, source):
-    pedestal = record.column("pedestal_mv")
-    mean, sigma = pedestal.mean(), pedestal.std(ddof=1)
+    summary = pedestal_summary(record)
+    mean, sigma = summary["mean"], summary["sigma"]
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    axes.hist(pedestal, bins=20, color="tab:blue", alpha=0.8)
+    axes.hist(record.column("pedestal_mv"), bins=20, color="tab:blue", alpha=0.8)
     for value, style in [(mean, "-"), (mean - 3 * sigma, ":"), (mean + 3 * sigma, ":")]:
         axes.axvline(value, color="black", lw=0.8, ls=style)
     for limit in (-5, 5):
         axes.axvline(limit, color="red", lw=0.8, ls="--")
     axes.set_xlabel("pedestal (mV)")
     axes.set_ylabel("samples")
-    axes.set_title(f"{pedestal.size} samples, mean {mean:+.2f} mV, sigma {sigma:.2f} mV", fontsize=9)
+    axes.set_title(f"{summary['samples']} samples, mean {mean:+.2f} mV, sigma {sigma:.2f} mV", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, path, source)
