@@ -6,6 +6,7 @@ SAMPLES ?= 200
 JOBS ?= 2
 CONFIG := signoff/firn_hold.toml
 LEAVES := sampling_core amplifier bias level_shifter test_network vddl_detector
+DRAWN := sampling_core
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -80,8 +81,8 @@ crossings: netlist rtl
 test:
 	python3 -m pytest -q tests
 
-# sampling_core drawn by the PDK's own Magic device generators
-build/sampling_core.gds: layout/sampling_core.tcl
+# drawn leaves, each by its own script with the PDK's Magic device generators
+build/%.gds: layout/%.tcl
 	@mkdir -p build
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
@@ -92,9 +93,9 @@ layout: netlist rtl build/sampling_core.gds
 	signoff run signoff/sampling_core.toml
 	signoff sim $(CONFIG) sim --corner $(CORNER) $(AT)
 
-# picture of the built layout for the docs
-layout-png: build/sampling_core.gds
-	klayout -zz -r doc/layout_png.py
+# pictures of the built layouts for the docs
+layout-png: $(DRAWN:%=build/%.gds)
+	for cell in $(DRAWN); do klayout -zz -rd cell=$$cell -r doc/layout_png.py || exit 1; done
 
 check: netlist rtl build/sampling_core.gds test sequencer-test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -1,16 +1,17 @@
-# layout picture of sampling_core
+# layout picture of a drawn leaf
 #
-# Generates doc/sampling_core.png from build/sampling_core.gds with KLayout's
-# LayoutView. Run it as `klayout -zz -r doc/layout_png.py` after make layout.
-# The PNG is generated, so edit this script, never the PNG.
+# Generates doc/CELL.png from build/CELL.gds with KLayout's LayoutView. Run it as
+# `klayout -zz -rd cell=CELL -r doc/layout_png.py` after make layout (make layout-png
+# runs it for every drawn leaf). The PNG is generated, so edit this script, never the PNG.
 
 import os
 import sys
 
 import pya
 
-gds = "build/sampling_core.gds"
-png = "doc/sampling_core.png"
+cell = globals().get("cell", "sampling_core")
+gds = f"build/{cell}.gds"
+png = f"doc/{cell}.png"
 
 # layers drawn, bottom up: GDS layer, datatype, name, colour
 layers = [
@@ -52,6 +53,8 @@ view.set_config("text-color", "#000000")
 view.set_config("default-text-size", "2")
 view.zoom_fit()
 
-# save a small picture
-view.save_image_with_options(png, 640, 680, 0, 0, 0, pya.DBox(), False)
+# save a small picture, 640 pixels wide, with the cell's own aspect
+box = view.cellview(index).layout().top_cell().dbbox()
+height = max(160, min(1600, round(640 * box.height() / box.width())))
+view.save_image_with_options(png, 640, height, 0, 0, 0, pya.DBox(), False)
 print(f"layout_png: wrote {png} ({os.path.getsize(png)} bytes)")
