@@ -1,0 +1,5 @@
+* a device line with a broken number
+.subckt broken D G S B
+X0 D G S B sg13_hv_nmos ad=1.216p pd=6.78u as=1.216p ps=6.78u w=6.4u l=2u pre_layout=0
+X1 D G S B sg13_hv_nmos ad=1.216p pd=6.7.8u as=1.216p ps=6.78u w=6.4u l=2u pre_layout=0
+.ends broken
