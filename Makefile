@@ -97,6 +97,18 @@ layout: netlist rtl build/sampling_core.gds
 layout-png: $(DRAWN:%=build/%.gds)
 	for cell in $(DRAWN); do klayout -zz -rd cell=$$cell -r doc/layout_png.py || exit 1; done
 
+# drawn leaves with their parallel fingers merged into one device each
+# MERGE_OPTIONS=--multiplier writes each group as one finger with m instead, which keeps
+# the gate resistance of single fingers (the kit adds (ng - 1) rgo to each finger of a device).
+MERGE_CONFIG = signoff/$*.toml
+MERGE_OPTIONS ?=
+
+build/merged/%.spice: build/%.gds build/%.spice layout/merge_fingers.py
+	rm -f build/extracted/$*.spice
+	signoff extract $(MERGE_CONFIG) $*
+	@test -s build/extracted/$*.spice || { echo "signoff extract wrote no build/extracted/$*.spice"; exit 1; }
+	python3 layout/merge_fingers.py $(MERGE_OPTIONS) build/extracted/$*.spice $@
+
 check: netlist rtl build/sampling_core.gds test sequencer-test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
