@@ -98,10 +98,11 @@ layout-png: $(DRAWN:%=build/%.gds)
 	for cell in $(DRAWN); do klayout -zz -rd cell=$$cell -r doc/layout_png.py || exit 1; done
 
 # drawn leaves with their parallel fingers merged into one device each
-# MERGE_OPTIONS=--multiplier writes each group as one finger with m instead, which keeps
-# the gate resistance of single fingers (the kit adds (ng - 1) rgo to each finger of a device).
+# Each group is written as one finger with m, because a summed w and ng raised the drain
+# capacitance 2 to 3% through the kit's gate resistance, which grows with ng. With m every
+# figure of a test cell matched its per-finger netlist.
 MERGE_CONFIG = signoff/$*.toml
-MERGE_OPTIONS ?=
+MERGE_OPTIONS ?= --multiplier
 
 build/merged/%.spice: build/%.gds build/%.spice layout/merge_fingers.py
 	rm -f build/extracted/$*.spice

@@ -174,17 +174,22 @@ module sequencer (
         cmr2_next = 1'b0;
         ready_next = 1'b0;
       end
+      // Charge the refresh capacitors while the clamp sets the sense capacitors, so
+      // that the first CMR1 of the first row shares VCM - VCMB
       WAKE: begin
         clamp_next = 1'b1;
-        cmr2_next = 1'b0;
         ready_next = 1'b0;
       end
       PRECHARGE:
         tpre_next = 1'b1;
       ROW: begin
         az_next = (count_next <= 5'd5);
-        cmr2_next = (count_next >= 5'd1 && count_next <= 5'd5);
-        cmr1_next = (count_next >= 5'd7);
+
+        // Refresh the CMFB in reset, while both outputs sit at the common mode. A refresh
+        // in the amplify phase of an over-range row, with one output clipped, would store
+        // that row's common-mode error for the rows after it.
+        cmr1_next = (count_next >= 5'd2 && count_next <= 5'd5);
+        cmr2_next = (count_next >= 5'd7);
         sample_next = (count_next >= 5'd4 && count_next < next_last);
         tx_next = !test_active_next && count_next == 5'd7;
 

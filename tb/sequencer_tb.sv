@@ -50,14 +50,14 @@ module sequencer_tb;
 
   // Row patterns, cycle 0 first
   localparam string ROW_AZ = "111111000000";
-  localparam string ROW_CMR2 = "011111000000";
-  localparam string ROW_CMR1 = "000000011111";
+  localparam string ROW_CMR2 = "000000011111";
+  localparam string ROW_CMR1 = "001111000000";
   localparam string ROW_SAMPLE = "000011111110";
   localparam string ROW_TX = "000000010000";
   localparam string ROW_PIXEL_RESET = "111100000000";
   localparam string TEST_AZ = "11111100000000000000000";
-  localparam string TEST_CMR2 = "01111100000000000000000";
-  localparam string TEST_CMR1 = "00000001111111111111111";
+  localparam string TEST_CMR2 = "00000001111111111111111";
+  localparam string TEST_CMR1 = "00111100000000000000000";
   localparam string TEST_SAMPLE = "00001111111111111111110";
   localparam string TEST_TV = "01111110000000000000000";
   localparam string TEST_TGND = "00000000111111111111111";
@@ -86,7 +86,7 @@ module sequencer_tb;
     e_tgnd = 1; e_tv1 = 0; e_tv2 = 0; e_pixel_reset = !test_on; e_tx = 0; e_sample = 0; e_ready = 1;
     case (phase)
       OFF: begin e_pd = 1; e_clamp = 1; e_cmr2 = 0; e_ready = 0; end
-      WAKING: begin e_clamp = 1; e_cmr2 = 0; e_ready = 0; end
+      WAKING: begin e_clamp = 1; e_ready = 0; end
       PRECHARGING: e_tpre = 1;
       IN_ROW:
         if (!test_on) begin

@@ -116,7 +116,7 @@ C {lab_pin.sym} 20 1070 0 1 {name=l65 sig_type=std_logic lab=FOLDN}
 C {lab_pin.sym} -20 1100 0 0 {name=l66 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1130 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1100 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {sinks 44 uA a side, 11 units of 32/2 at 4 uA, 9 on VBN; L 2 um for ro at a 0.14 V drain and for matching, yet a VBN line that settles in the wake count} -60 1150 0 0 0.2 0.2 {}
+T {sinks 44 uA a side, 11 units of 32/2 at 4 uA, 8 on VBN; L 2 um for ro at a 0.14 V drain and for matching, yet a VBN line that settles in the wake count} -60 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1350 0 0 {name=M14a l=2u w=32u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1320 0 1 {name=l69 sig_type=std_logic lab=FOLDP}
 C {lab_pin.sym} -20 1350 0 0 {name=l70 sig_type=std_logic lab=VBN}
@@ -192,14 +192,14 @@ C {lab_pin.sym} 2120 1320 0 1 {name=l125 sig_type=std_logic lab=FOLDP}
 C {lab_pin.sym} 2080 1350 0 0 {name=l126 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2120 1380 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1350 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1100 0 0 {name=M11i l=2u w=32u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1100 0 0 {name=M12c l=2u w=32u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1070 0 1 {name=l129 sig_type=std_logic lab=FOLDN}
-C {lab_pin.sym} 2380 1100 0 0 {name=l130 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2380 1100 0 0 {name=l130 sig_type=std_logic lab=CMG}
 C {lab_pin.sym} 2420 1130 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 1100 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1350 0 0 {name=M14i l=2u w=32u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1350 0 0 {name=M13c l=2u w=32u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1320 0 1 {name=l133 sig_type=std_logic lab=FOLDP}
-C {lab_pin.sym} 2380 1350 0 0 {name=l134 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2380 1350 0 0 {name=l134 sig_type=std_logic lab=CMG}
 C {lab_pin.sym} 2420 1380 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 1350 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1100 0 0 {name=M12a l=2u w=32u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 2720 1070 0 1 {name=l137 sig_type=std_logic lab=FOLDN}
 C {lab_pin.sym} 2680 1100 0 0 {name=l138 sig_type=std_logic lab=CMG}
 C {lab_pin.sym} 2720 1130 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2720 1100 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {2 units a side steered by CMG; VCMB is built as VBN, so the sinks balance with CMG at VCMB} 2640 1150 0 0 0.2 0.2 {}
+T {3 units a side steered by CMG; VCMB is built as VBN, so the sinks balance with CMG at VCMB. With 2 the high output of an over-range row reached 1.323 V at fast (over-range bench), 1.310 V with 3} 2640 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1350 0 0 {name=M13a l=2u w=32u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 1320 0 1 {name=l141 sig_type=std_logic lab=FOLDP}
 C {lab_pin.sym} 2680 1350 0 0 {name=l142 sig_type=std_logic lab=CMG}
