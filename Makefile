@@ -7,6 +7,8 @@ JOBS ?= 2
 CONFIG := signoff/firn_hold.toml
 LEAVES := sampling_core amplifier bias level_shifter test_network vddl_detector
 DRAWN := sampling_core level_shifter
+MERGED :=
+STAGE_LAYOUT = $(DRAWN:%=build/%.gds) $(MERGED:%=build/merged/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -55,11 +57,11 @@ sequencer-test: build/sequencer_tb.vvp build/sequencer_gates_tb.vvp
 	vvp -n build/sequencer_gates_tb.vvp
 
 # one bench at one corner
-sim: netlist rtl build/sampling_core.gds
+sim: netlist rtl $(STAGE_LAYOUT)
 	@echo "$(CORNER) $(TEMP)" > build/sim_corner
 	signoff sim $(CONFIG) sim --corner $(CORNER) $(AT)
 
-mc: netlist rtl build/sampling_core.gds
+mc: netlist rtl $(STAGE_LAYOUT)
 	signoff sim $(CONFIG) pedestal --corner typical --samples $(SAMPLES) -j $(JOBS) --out build/signoff/mc
 	python3 -m measure.mc_record build/signoff/mc doc/records/pedestal_mc.csv --samples $(SAMPLES)
 
@@ -67,14 +69,14 @@ mc: netlist rtl build/sampling_core.gds
 pairs:
 	python3 benches/pair_mismatch.py --seeds 200 --jobs $(JOBS)
 
-testmode: netlist rtl build/sampling_core.gds
+testmode: netlist rtl $(STAGE_LAYOUT)
 	signoff sim $(CONFIG) testmode --corner $(CORNER) $(AT)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := fast_hot_low,fast_cold_high,typical_cold,typical_hot,slow_bcs,fast_wcs
 CROSSING_BENCHES := stability level_shifter vddl_detector sim
 
-crossings: netlist rtl
+crossings: netlist rtl $(STAGE_LAYOUT)
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --out build/signoff/crossings $(if $(JOBS),-j $(JOBS))
 
@@ -89,8 +91,8 @@ build/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # DRC, LVS, extraction and the ratio row, then the stage on the extracted core
-layout: netlist rtl build/sampling_core.gds
-	signoff run signoff/sampling_core.toml
+layout: netlist rtl $(STAGE_LAYOUT)
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff sim $(CONFIG) sim --corner $(CORNER) $(AT)
 
 # pictures of the built layouts for the docs
@@ -110,7 +112,7 @@ build/merged/%.spice: build/%.gds build/%.spice layout/merge_fingers.py
 	@test -s build/extracted/$*.spice || { echo "signoff extract wrote no build/extracted/$*.spice"; exit 1; }
 	python3 layout/merge_fingers.py $(MERGE_OPTIONS) build/extracted/$*.spice $@
 
-check: netlist rtl build/sampling_core.gds test sequencer-test
+check: netlist rtl $(STAGE_LAYOUT) test sequencer-test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
@@ -125,7 +127,7 @@ flow:
 	flow/run.sh
 
 # Python model at the corner and temperature of the last make sim
-model: netlist rtl build/sampling_core.gds
+model: netlist rtl $(STAGE_LAYOUT)
 	@test -s build/sim_corner || { echo "make model: run make sim first"; exit 1; }
 	@set -e; read corner temp < build/sim_corner; \
 	  signoff sim $(CONFIG) model --corner $$corner $${temp:+--at temp=$$temp} --out build/signoff/model; \
@@ -134,11 +136,11 @@ model: netlist rtl build/sampling_core.gds
 # model records at the CI corners and over temperature, outside CI
 MODEL_TEMPERATURES := -20,0,27,55,85
 
-model-records: netlist rtl build/sampling_core.gds
+model-records: netlist rtl $(STAGE_LAYOUT)
 	signoff sim $(CONFIG) model --corner typical,slow,slow_hot,fast --out build/signoff/model_records -j $(JOBS)
 	python3 -m model.records corners build/signoff/model_records
 
-model-temperature: netlist rtl build/sampling_core.gds
+model-temperature: netlist rtl $(STAGE_LAYOUT)
 	signoff sim benches/model_records.toml model_blocks --corner typical,slow,fast \
 	  --at temp=$(MODEL_TEMPERATURES) --out build/signoff/model_temperature -j $(JOBS)
 	python3 -m model.records temperature build/signoff/model_temperature
