@@ -5,9 +5,10 @@ firn-hold model: amplify loop blocks
 
 * Amplify configuration at one differential output: AC open, Cf in feedback, the column
 * ADC on the outputs. The summing nodes take their DC through 100 Gohm from the outputs,
-* with a DC shift that puts OUTP - OUTN at LEVEL. A common-mode servo of gain 100 sets CMC
+* with a DC shift that puts OUTP - OUTN at LEVEL. A common-mode servo of gain 30 sets CMC
 * through 1 Gohm. With the stability bench's gain of 1 through 100 Gohm the operating point
-* failed at the fast corner and left the outputs near 0.91 V.
+* failed at the fast corner and left the outputs near 0.91 V, and with a gain of 100 it
+* failed there once three sink units a side were steered by CMG.
 .subckt amplify_copy OUTP OUTN AMPP AMPN HOLDP HOLDN SAMPLE VBP VBPC VBNC VBN VCMB VCM COL VREF HIGH LOW VDD VDDL VSS level=0
 xcore COL VREF inn inp OUTP OUTN ctb LOW HIGH VSS sampling_core
 xamp inp inn AMPP AMPN VCM VCMB VBP VBPC VBNC VBN HIGH LOW LOW HIGH LOW HIGH cmc cmc VDD VSS amplifier
@@ -18,7 +19,7 @@ vshift_n shift_n OUTP dc {-level/2}
 rdc_n shift_n inn 1e11 noisy=0
 vshift_p shift_p OUTN dc {level/2}
 rdc_p shift_p inp 1e11 noisy=0
-ecm cmdc VSS value={v(VCMB)+100*((v(OUTP)+v(OUTN))/2-v(VCM))}
+ecm cmdc VSS value={v(VCMB)+30*((v(OUTP)+v(OUTN))/2-v(VCM))}
 rcmdc cmdc cmc 1e9
 .ends
 
