@@ -190,9 +190,9 @@ proc right {name} { expr {[strip $name [lindex $::device($name) 2]] + 0.2} }
 # generate the PDK devices
 cellname create amplifier
 load amplifier
-set pair_unit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 9.375 l 0.8 nf 8 guard 0 conn_gates 1 viagate 0]
-set sink_unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 6.4 l 2 nf 5 guard 0 conn_gates 1 viagate 0]
-set sink_end [magic::gencell_makecell sg13g2::sg13_hv_nmos w 6.4 l 2 nf 1 guard 0 viagate 0]
+set pair_unit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 9.375 l 0.8 nf 8 guard 0 conn_gates 1 viagate 0 viasrc 40 viadrn 40]
+set sink_unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 6.4 l 2 nf 5 guard 0 conn_gates 1 viagate 0 viasrc 40 viadrn 40]
+set sink_end [magic::gencell_makecell sg13g2::sg13_hv_nmos w 6.4 l 2 nf 1 guard 0 viagate 0 viasrc 40 viadrn 40]
 set tail_fold [expr {$tail_fingers / $tail_rows}]
 set tail_unit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 5 nf $tail_fold guard 0 conn_gates 1 viagate 0]
 set cascode_unit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 8 l 1 nf 18 guard 0 conn_gates 1 viagate 0]
@@ -216,8 +216,6 @@ foreach w [dict keys $switch_cells] {
     dict set switch_gate $w [expr {0.145 - $w / 2.0 - 0.32}]
 }
 load amplifier
-
-# ---------------------------------------------------------------- CMFB
 
 # place the switches in one row, gates down towards the phase lines
 foreach entry $switches {
@@ -246,11 +244,13 @@ foreach entry $switches {
     square via2 $x $y 0.2
 }
 
-# guard ring round the switch row, tied to the shield's VSS
+# ring the switch row with a guard ring tied to the shield's VSS
+set widest [tcl::mathfunc::max {*}[lmap entry $switches {lindex $entry 4}]]
 set ring_left [expr {-$span - 1.0}]
-ring p 0 $switch_y [expr {-2 * $ring_left}] 5.0
-stack $ring_left [expr {$switch_y - 2.5}] 1 3
-vwire m3 $ring_left [expr {$switch_y - 2.5}] $shield_y
+set ring_bottom [expr {$switch_y - ($widest + 3.0) / 2.0}]
+ring p 0 $switch_y [expr {-2 * $ring_left}] [expr {$widest + 3.0}]
+stack $ring_left $ring_bottom 1 3
+vwire m3 $ring_left $ring_bottom $shield_y
 
 # take every terminal up to its bus on Metal2
 proc bus {net x} {
@@ -272,10 +272,10 @@ foreach entry $switches {
     }
 }
 
-# buses over the switch row, the driven and sensed nets mirrored about the centre
+# run the buses over the switch row, the driven and sensed nets mirrored about the centre
 set cap_x [expr {$sense_cap / 2.0 + 3.0}]
-set refresh_x 32.5
 set out_x 25.0
+set refresh_x [expr {$out_x + 3.0 + $refresh_cap / 2.0 + 0.6}]
 hwire m3 [dict get $bus_y VCM] -$span $span
 hwire m3 [dict get $bus_y VCMB] -$span $span
 hwire m3 [dict get $bus_y CMC] -$span $span
@@ -288,7 +288,7 @@ pin VCM m3 $span [dict get $bus_y VCM]
 pin VCMB m3 $span [dict get $bus_y VCMB]
 pin CMC m3 $span [dict get $bus_y CMC]
 
-# sense caps: top plates on the outputs, bottom plates joined on Metal5 for CMC
+# place the sense caps, top plates on the outputs and bottom plates joined on Metal5 for CMC
 place $sense_unit C2 -$cap_x $cap_y
 place $sense_unit C1 $cap_x $cap_y
 set plate [expr {$sense_cap / 2.0 + 0.6}]
@@ -296,19 +296,19 @@ rect m5 [expr {-$cap_x + $plate - 0.5}] [expr {$cap_y - 3.0}] [expr {$cap_x - $p
 trunk 0 [dict get $bus_y CMC] $cap_y [list [dict get $bus_y CMC]]
 square via4 0 $cap_y 0.4
 
-# refresh caps: top plates on REFP and REFN, bottom plates on CTLP and CTLN
+# place the refresh caps, top plates on REFP and REFN and bottom plates on CTLP and CTLN
 place $refresh_unit C4 -$refresh_x $cap_y
 place $refresh_unit C3 $refresh_x $cap_y
 set small [expr {$refresh_cap / 2.0 + 0.6}]
 set under [expr {$cap_y - $small - 1.2}]
 foreach side {-1 1} {
     set x [expr {$side * $refresh_x}]
-    # bottom plate down to the CTL bus
+    # take the bottom plate down to the CTL bus
     set ctl_x [expr {$x + $side * 2.0}]
     rect m5 [expr {$ctl_x - 0.7}] [expr {$cap_y - $small + 0.5}] [expr {$ctl_x + 0.7}] [expr {$under - 0.7}]
     stack $ctl_x $under 4 5
     trunk $ctl_x [dict get $bus_y CTL] $under [list [dict get $bus_y CTL]]
-    # top plate out on TopMetal1 and down to the REF bus
+    # bring the top plate out on TopMetal1 and down to the REF bus
     set ref_x [expr {$x - $side * 2.0}]
     set top [expr {$refresh_cap / 2.0 - 0.2}]
     set low [expr {$under - 1.5}]
@@ -317,15 +317,13 @@ foreach side {-1 1} {
     trunk $ref_x [dict get $bus_y REF] $low [list [dict get $bus_y REF]]
 }
 
-# ---------------------------------------------------------------- output stage
-
-# NMOS cascodes mirrored about the centre, inside one ring
+# place the NMOS cascodes mirrored about the centre, inside one ring
 set cascode_x 11.8
 mos M9 $ncascode_unit -$cascode_x $out_y 16 1 8
 mos M10 $ncascode_unit $cascode_x $out_y 16 1 8
 ring p 0 $out_y 48.0 11.0
 
-# PMOS top sources and cascodes in an n-well island on each side
+# place the PMOS top sources and cascodes in an n-well island on each side
 set pcascode_x 28.5
 set top_x 37.5
 set top_y [expr {$out_y - 2.5}]
@@ -340,7 +338,7 @@ foreach side {-1 1} {
     ring n [expr {$side * 35.15}] $out_y 18.3 11.0
 }
 
-# cascode and top-source lines, joined across each half
+# strap the cascodes and top sources, joined across each half
 foreach {side sink cascode top} {-1 M9 M7 M5 1 M10 M8 M6} {
     set y_out [expr {$out_y + 2.0}]
     set y_fold [expr {$out_y - 2.0}]
@@ -359,7 +357,7 @@ foreach {side sink cascode top} {-1 M9 M7 M5 1 M10 M8 M6} {
     hwire m3 $y_vdd [strip $top 1] [expr {$side * $vdd_x}]
     stack [expr {$side * $vdd_x}] $y_vdd 3 5
     stack [expr {$side * 44.3}] $y_vdd 1 3
-    # gate lines out to the bias trunks
+    # run the gate lines out to the bias trunks
     set g [gate $cascode 1]
     hwire m3 $g [strip $cascode 1] [expr {$side * $vbpc_x}]
     square via3 [expr {$side * $vbpc_x}] $g 0.26
@@ -372,7 +370,7 @@ foreach {side sink cascode top} {-1 M9 M7 M5 1 M10 M8 M6} {
 set g [gate M9 1]
 gate M10 1
 hwire m3 $g [left M9] [right M10]
-pin VBNC m3 0 [expr {[bar M9 1] + 0.125}]
+pin VBNC m3 0 [expr {[bar M9 1] + 0.2}]
 
 # tie the cascode ring to VSS on a line under the stage
 set vss_line [expr {$out_y - 5.5}]
@@ -380,7 +378,7 @@ hwire m3 $vss_line -$vss_x $vss_x
 foreach x {-12 0 12} { stack $x $vss_line 1 3 }
 foreach side {-1 1} { stack [expr {$side * $vss_x}] $vss_line 3 5 }
 
-# outputs down the gaps beside the sense caps to the OUT buses
+# take the outputs down the gaps beside the sense caps to the OUT buses
 foreach {side net cap} {-1 OUTN C2 1 OUTP C1} {
     set x [expr {$side * $out_x}]
     trunk $x [dict get $bus_y OUT] [expr {$out_y + 2.0}] [list [dict get $bus_y OUT] [expr {$out_y + 2.0}]]
@@ -390,8 +388,7 @@ foreach {side net cap} {-1 OUTN C2 1 OUTP C1} {
     pin $net m4 $x [expr {$out_y + 1.0}]
 }
 
-# ---------------------------------------------------------------- sinks
-
+# place the sink rows with their lines and end dummies
 set sink_columns [llength [lindex $sink_plan 0]]
 set sink_rows [llength $sink_plan]
 set sink_half [expr {($sink_columns - 1) / 2.0}]
@@ -414,14 +411,13 @@ for {set j 0} {$j < $sink_rows} {incr j} {
         }
         dict incr number $kind
         mos $name $sink_unit $x $y 5 2 6.4
-        tap $name S -0.8
-        tap $name S -2.0
+        tap $name S 0.0
         switch $kind {
-            A { tap $name D 2.0; gate $name 1 }
-            B { tap $name D 0.8; gate $name 1 }
-            a { tap $name D 2.0; gate $name -1; set has_cmg 1 }
-            b { tap $name D 0.8; gate $name -1; set has_cmg 1 }
-            d { short_dummy $name; tap $name D -0.8 }
+            A { tap $name D 1.0; gate $name 1 }
+            B { tap $name D -1.0; gate $name 1 }
+            a { tap $name D 1.0; gate $name -1; set has_cmg 1 }
+            b { tap $name D -1.0; gate $name -1; set has_cmg 1 }
+            d { short_dummy $name; tap $name D 0.0 }
         }
     }
     foreach side {-1 1} {
@@ -429,29 +425,26 @@ for {set j 0} {$j < $sink_rows} {incr j} {
         dict incr number d
         mos $name $sink_end [expr {$side * $end_x}] $y 1 2 6.4
         short_dummy $name
-        tap $name D -0.8
-        tap $name S -0.8
+        tap $name D 0.0
+        tap $name S 0.0
     }
     set x0 [expr {-$sink_half * $sink_pitch - 6.0}]
-    hwire m3 [expr {$y + 2.0}] $x0 [expr {-$x0}]
-    hwire m3 [expr {$y + 0.8}] $x0 [expr {-$x0}]
-    hwire m3 [expr {$y - 0.8}] -$vss_x $vss_x
-    hwire m3 [expr {$y - 2.0}] -$vss_x $vss_x
-    set g [expr {$y + 3.2 + 0.22 + 0.125}]
+    hwire m3 [expr {$y + 1.0}] $x0 [expr {-$x0}]
+    hwire m3 $y -$vss_x $vss_x
+    hwire m3 [expr {$y - 1.0}] $x0 [expr {-$x0}]
+    set g [expr {$y + 3.2 + 0.22 + 0.2}]
     hwire m3 $g -$vbn_x [expr {-$x0}]
-    dict lappend fold_lines FOLDN [expr {$y + 2.0}]
-    dict lappend fold_lines FOLDP [expr {$y + 0.8}]
+    dict lappend fold_lines FOLDN [expr {$y + 1.0}]
+    dict lappend fold_lines FOLDP [expr {$y - 1.0}]
     dict lappend fold_lines VBN $g
     if {$has_cmg} {
-        set g [expr {$y - 3.2 - 0.22 - 0.125}]
+        set g [expr {$y - 3.2 - 0.22 - 0.2}]
         hwire m3 $g $x0 $vbn_x
         dict lappend fold_lines CMG $g
     }
     foreach side {-1 1} {
-        foreach dy {-0.8 -2.0} {
-            stack [expr {$side * ($end_x + 3.0)}] [expr {$y + $dy}] 1 3
-            stack [expr {$side * $vss_x}] [expr {$y + $dy}] 3 5
-        }
+        stack [expr {$side * ($end_x + 3.0)}] $y 1 3
+        stack [expr {$side * $vss_x}] $y 3 5
     }
 }
 set sink_top [expr {$sink_y + ($sink_rows - 1) * $sink_row_pitch}]
@@ -462,14 +455,13 @@ trunk $vbn_x [lindex [dict get $fold_lines CMG] end] [lindex [dict get $fold_lin
 pin VBN m4 -$vbn_x $sink_mid
 pin CMG m4 $vbn_x $sink_mid
 
-# VSS trunks on Metal5 from the shield to the top of the sinks
+# run the VSS trunks on Metal5 from the shield to the top of the sinks
 foreach side {-1 1} {
-    vwire m5 [expr {$side * $vss_x}] $shield_y [expr {$sink_top - 0.8}] 1.0
+    vwire m5 [expr {$side * $vss_x}] $shield_y $sink_top 1.0
 }
 pin VSS m5 -$vss_x $sink_mid
 
-# ---------------------------------------------------------------- input pair
-
+# place the input pair rows with their lines
 set pair_columns [llength [lindex $pair_plan 0]]
 set pair_rows [llength $pair_plan]
 set pair_half [expr {($pair_columns - 1) / 2.0}]
@@ -489,35 +481,35 @@ for {set j 0} {$j < $pair_rows} {incr j} {
         }
         dict incr number $kind
         mos $name $pair_unit $x $y 8 0.8 9.375
-        tap $name S -1.5
-        tap $name S -3.0
+        tap $name S 0.45
+        tap $name S -0.45
         switch $kind {
-            A { tap $name D 3.0; gate $name 1 }
-            B { tap $name D 1.5; gate $name -1 }
-            d { short_dummy $name; tap $name D -1.5; tap $name D -3.0 }
+            A { tap $name D 1.35; gate $name 1 }
+            B { tap $name D -1.35; gate $name -1 }
+            d { short_dummy $name; tap $name D 0.45; tap $name D -0.45 }
         }
     }
     set x0 [expr {-($pair_half - 1) * $pair_pitch - 5.5}]
     set x1 [expr {($pair_half + 0.5) * $pair_pitch + 1.5}]
-    hwire m3 [expr {$y + 3.0}] $x0 [expr {-$x0}]
-    hwire m3 [expr {$y + 1.5}] $x0 [expr {-$x0}]
-    hwire m3 [expr {$y - 1.5}] -$x1 $x1
-    hwire m3 [expr {$y - 3.0}] -$x1 $x1
-    set top [expr {$y + 9.375 / 2.0 + 0.22 + 0.125}]
-    set bottom [expr {$y - 9.375 / 2.0 - 0.22 - 0.125}]
+    hwire m3 [expr {$y + 1.35}] $x0 [expr {-$x0}]
+    hwire m3 [expr {$y + 0.45}] -$x1 $x1
+    hwire m3 [expr {$y - 0.45}] -$x1 $x1
+    hwire m3 [expr {$y - 1.35}] $x0 [expr {-$x0}]
+    set top [expr {$y + 9.375 / 2.0 + 0.22 + 0.2}]
+    set bottom [expr {$y - 9.375 / 2.0 - 0.22 - 0.2}]
     hwire m3 $top $x0 [expr {-$x0}]
     hwire m3 $bottom $x0 [expr {-$x0}]
-    dict lappend pair_lines FOLDN [expr {$y + 3.0}]
-    dict lappend pair_lines FOLDP [expr {$y + 1.5}]
-    dict lappend pair_lines TAIL [expr {$y - 1.5}] [expr {$y - 3.0}]
+    dict lappend pair_lines FOLDN [expr {$y + 1.35}]
+    dict lappend pair_lines FOLDP [expr {$y - 1.35}]
+    dict lappend pair_lines TAIL [expr {$y + 0.45}] [expr {$y - 0.45}]
     dict lappend pair_lines INP $top
     dict lappend pair_lines INN $bottom
     foreach side {-1 1} {
-        foreach dy {-1.5 -3.0} { stack [expr {$side * $x1}] [expr {$y + $dy}] 1 3 }
+        stack [expr {$side * $x1}] [expr {$y - 0.45}] 1 3
     }
 }
 
-# one n-well on TAIL with its own ring
+# draw one n-well on TAIL with its own ring
 set pair_bottom [expr {$pair_y - ($pair_rows - 1) * $pair_row_pitch}]
 set pair_mid [expr {($pair_y + $pair_bottom) / 2.0}]
 set pair_width [expr {2 * $x1}]
@@ -525,7 +517,7 @@ set pair_height [expr {$pair_y - $pair_bottom + 13.0}]
 rect nwell [expr {-$x1 - 1.0}] [expr {$pair_mid - $pair_height / 2.0 - 1.0}] [expr {$x1 + 1.0}] [expr {$pair_mid + $pair_height / 2.0 + 1.0}]
 ring n 0 $pair_mid $pair_width $pair_height
 
-# inputs, and the folding nodes down through the sinks to the cascodes
+# join the inputs, and take the folding nodes down through the sinks to the cascodes
 set fold_x 4.0
 set input_x 14.0
 trunk -$input_x [lindex [dict get $pair_lines INP] end] [lindex [dict get $pair_lines INP] 0] [dict get $pair_lines INP]
@@ -537,9 +529,7 @@ foreach {side net} {-1 FOLDN 1 FOLDP} {
     trunk [expr {$side * $fold_x}] [expr {$out_y - 2.0}] [lindex $joins 0] $joins
 }
 
-# ---------------------------------------------------------------- tail and its cascode
-
-# cascode M2 under the tail rows, all in one n-well on VDD
+# place the cascode M2 under the tail rows, all in one n-well on VDD
 mos M2 $cascode_unit 0 $cascode_y 18 1 8
 tap M2 D 2.0
 tap M2 S -2.0
@@ -565,7 +555,7 @@ foreach side {-1 1} { square via3 [expr {$side * $vbpc_x}] $g 0.26 }
 hwire m3 [expr {$cascode_y + 2.0}] [left M2] [right M2]
 hwire m3 [expr {$cascode_y - 2.0}] [left M2] [right M2]
 
-# tail well and ring; the VDD rail sits on the ring's top side
+# draw the tail well and ring, with the VDD rail on the ring's top side
 set tail_top [expr {$tail_y + ($tail_rows - 1) * $tail_pitch}]
 set well_bottom [expr {$cascode_y - 6.0}]
 set well_top [expr {$tail_top + 3.0}]
@@ -576,15 +566,15 @@ foreach x {-20 -10 0 10 20} { stack $x $well_top 1 3 }
 foreach side {-1 1} { stack [expr {$side * $vdd_x}] $well_top 3 5 }
 pin VDD m3 5.0 $well_top
 
-# TAILS between the tail rows and the cascode, TAIL down to the pair's sources,
-# VDD from the tail sources up to the rail
+# join TAILS between the tail rows and the cascode, TAIL down to the pair's sources
+# and VDD from the tail sources up to the rail
 foreach side {-1 1} {
     trunk [expr {$side * 6.0}] [expr {$cascode_y - 2.0}] [lindex $tails_lines end] [concat $tails_lines [expr {$cascode_y - 2.0}]]
     trunk [expr {$side * 10.0}] [lindex [dict get $pair_lines TAIL] end] [expr {$cascode_y + 2.0}] [concat [dict get $pair_lines TAIL] [expr {$cascode_y + 2.0}]]
     trunk [expr {$side * 18.0}] [lindex $vdd_lines 0] $well_top [concat $vdd_lines $well_top]
 }
 
-# bias trunks on both edges, from the tail rows down to the output stage
+# run the bias trunks on both edges, from the tail rows down to the output stage
 foreach side {-1 1} {
     trunk [expr {$side * $vbp_x}] $vbp_low($side) [lindex $vbp_lines end] {}
     trunk [expr {$side * $vbpc_x}] $vbpc_low($side) $g {}
