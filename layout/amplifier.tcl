@@ -56,7 +56,7 @@ set switches {
 set phase_y {CMR1 0.8 CMR1_B 1.8 CMR2 2.8 CMR2_B 3.8 CLAMP 4.8 CLAMP_B 5.8}
 set shield_y 7.0
 set switch_y 10.5
-set bus_y {VCM 14.0 VCMB 15.0 CMC 16.0 CTL 17.0 REF 18.0 OUT 19.0}
+set bus_y {CTL 14.0 VCMB 15.0 CMC 16.0 VCM 17.0 REF 18.0 OUT 19.0}
 set cap_y 27.5
 set out_y 43.0
 set sink_y [expr {$out_y + 15.0}]
@@ -272,21 +272,31 @@ foreach entry $switches {
     }
 }
 
-# run the buses over the switch row, the driven and sensed nets mirrored about the centre
+# Run the buses over the switch row, the driven and sensed nets mirrored about the centre.
+# CMC, CTLP and CTLN float while the row is held, so each of their buses has a static
+# bus (VCMB or VCM) beside it, and CMC reaches only its own switches. A CTL bus beside
+# the CMC bus once put 2.6 fF between them and added 2.4 mV to the held common mode at fast.
+set cmc_reach 0.0
+foreach entry $switches {
+    lassign $entry name net_left net_right
+    if {"CMC" in [list $net_left $net_right]} {
+        set cmc_reach [expr {max($cmc_reach, abs([lindex $entry 5]) * $switch_pitch + 0.5)}]
+    }
+}
 set cap_x [expr {$sense_cap / 2.0 + 3.0}]
 set out_x 25.0
 set refresh_x [expr {$out_x + 3.0 + $refresh_cap / 2.0 + 0.6}]
 hwire m3 [dict get $bus_y VCM] -$span $span
 hwire m3 [dict get $bus_y VCMB] -$span $span
-hwire m3 [dict get $bus_y CMC] -$span $span
+hwire m3 [dict get $bus_y CMC] -$cmc_reach $cmc_reach
 foreach side {-1 1} {
-    hwire m3 [dict get $bus_y CTL] [expr {$side * 0.5 * $switch_pitch}] [expr {$side * ($refresh_x + 2.0)}]
+    hwire m3 [dict get $bus_y CTL] [expr {$side * 1.5 * $switch_pitch}] [expr {$side * ($refresh_x + 2.0)}]
     hwire m3 [dict get $bus_y REF] [expr {$side * 5.0 * $switch_pitch}] [expr {$side * ($refresh_x - 2.0)}]
     hwire m3 [dict get $bus_y OUT] [expr {$side * 7.5 * $switch_pitch}] [expr {$side * $span}]
 }
 pin VCM m3 $span [dict get $bus_y VCM]
 pin VCMB m3 $span [dict get $bus_y VCMB]
-pin CMC m3 $span [dict get $bus_y CMC]
+pin CMC m3 $cmc_reach [dict get $bus_y CMC]
 
 # place the sense caps, top plates on the outputs and bottom plates joined on Metal5 for CMC
 place $sense_unit C2 -$cap_x $cap_y
@@ -400,7 +410,7 @@ set fold_lines {FOLDN {} FOLDP {} VBN {} CMG {}}
 for {set j 0} {$j < $sink_rows} {incr j} {
     set y [expr {$sink_y + ($sink_rows - 1 - $j) * $sink_row_pitch}]
     set row [lindex $sink_plan $j]
-    set has_cmg 0
+    set cmg_x {}
     for {set i 0} {$i < $sink_columns} {incr i} {
         set kind [lindex $row $i]
         set x [expr {($i - $sink_half) * $sink_pitch}]
@@ -415,8 +425,8 @@ for {set j 0} {$j < $sink_rows} {incr j} {
         switch $kind {
             A { tap $name D 1.0; gate $name 1 }
             B { tap $name D -1.0; gate $name 1 }
-            a { tap $name D 1.0; gate $name -1; set has_cmg 1 }
-            b { tap $name D -1.0; gate $name -1; set has_cmg 1 }
+            a { tap $name D 1.0; gate $name -1; lappend cmg_x $x }
+            b { tap $name D -1.0; gate $name -1; lappend cmg_x $x }
             d { short_dummy $name; tap $name D 0.0 }
         }
     }
@@ -437,9 +447,10 @@ for {set j 0} {$j < $sink_rows} {incr j} {
     dict lappend fold_lines FOLDN [expr {$y + 1.0}]
     dict lappend fold_lines FOLDP [expr {$y - 1.0}]
     dict lappend fold_lines VBN $g
-    if {$has_cmg} {
+    if {[llength $cmg_x] > 0} {
+        set reach [expr {max(abs([tcl::mathfunc::min {*}$cmg_x]), abs([tcl::mathfunc::max {*}$cmg_x])) + 6.0}]
         set g [expr {$y - 3.2 - 0.22 - 0.2}]
-        hwire m3 $g $x0 $vbn_x
+        hwire m3 $g -$reach $reach
         dict lappend fold_lines CMG $g
     }
     foreach side {-1 1} {
@@ -451,9 +462,13 @@ set sink_top [expr {$sink_y + ($sink_rows - 1) * $sink_row_pitch}]
 set sink_mid [expr {($sink_y + $sink_top) / 2.0}]
 ring p 0 $sink_mid [expr {2 * ($end_x + 3.0)}] [expr {$sink_top - $sink_y + 11.0}]
 trunk -$vbn_x [lindex [dict get $fold_lines VBN] end] [lindex [dict get $fold_lines VBN] 0] [dict get $fold_lines VBN]
-trunk $vbn_x [lindex [dict get $fold_lines CMG] end] [lindex [dict get $fold_lines CMG] 0] [dict get $fold_lines CMG]
+
+# The CMG lines reach only the CMG units, and their trunk runs down the centre line to
+# just above the sense caps, so the stage's strap to CMC stays short.
+set cmg_foot [expr {$cap_y + $sense_cap / 2.0 + 2.0}]
+trunk 0 $cmg_foot [lindex [dict get $fold_lines CMG] 0] [dict get $fold_lines CMG]
 pin VBN m4 -$vbn_x $sink_mid
-pin CMG m4 $vbn_x $sink_mid
+pin CMG m4 0 $cmg_foot
 
 # run the VSS trunks on Metal5 from the shield to the top of the sinks
 foreach side {-1 1} {
