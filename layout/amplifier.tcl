@@ -10,13 +10,15 @@ set pair_plan {
 }
 
 # sinks, top row first (A on VBN and FOLDN, B on VBN and FOLDP, a on CMG and FOLDN,
-# b on CMG and FOLDP, d a dummy on VSS); each row also gets a one-finger dummy at both ends
+# b on CMG and FOLDP, d a dummy on VSS); each row also gets a one-finger dummy at both ends.
+# Three CMG units a side cannot sit on an exact centroid, so a and b are mirrored about
+# the centre line and sit 0.17 of a pitch apart in x.
 set sink_pitch 12.8
 set sink_row_pitch 8.5
 set sink_plan {
     {A B A B A B}
     {d A a b B d}
-    {B A b a B A}
+    {B b a b a A}
     {B A B A B A}
 }
 
