@@ -42,6 +42,7 @@ Rcmdc cmdc cmc 1e11
 * start values on the bias lines and the floating nodes
 .nodeset v(vbp)={vdd-1.5} v(vbpc)={vdd-2.2} v(vbnc)=0.75 v(vbn)=0.59 v(vcmb)=0.59 v(iref)=0.59
 .nodeset v(cmc)=0.59 v(ampp)=0.6 v(ampn)=0.6 v(inp)=0.6 v(inn)=0.6
+.nodeset v(xamp.tail)=1.1 v(xamp.foldp)=0.14 v(xamp.foldn)=0.14
 
 .options method=gear reltol=1e-4
 
