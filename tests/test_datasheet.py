@@ -43,7 +43,7 @@ def test_results_table_read(tmp_path):
     assert (gain.worst, gain.where, gain.unit, gain.status) == ("1.9812", "slow", "V/V", "met")
     assert gain.limit == "at least 1.97, at most 2.03"
     assert [value["value"] for value in gain.values] == [2.0021, 1.9812]
-    assert gain.netlist == "extracted core"
+    assert gain.netlist == "extracted sampling_core"
 
     startup = rows["startup"]
     assert startup.about == "bias start-up, |VDD| ramp to 1%"
@@ -57,6 +57,32 @@ def test_results_table_read(tmp_path):
     assert rows["model_agreement"].status == "not measured"
     assert rows["model_agreement"].values == []
     assert rows["linearity"].stretch and not rows["gain"].stretch
+
+
+def add_extracted_leaf(run, bench, leaf, corners):
+    for corner in corners:
+        cells = run / "spec" / bench / corner / "cells.spice"
+        cells.parent.mkdir(parents=True, exist_ok=True)
+        text = cells.read_text() if cells.exists() else ""
+        cells.write_text(text + f"* {leaf}, extracted by Magic\n.subckt {leaf} A B\n.ends\n")
+
+
+def test_netlist_names_every_extracted_leaf(tmp_path):
+    run = case_run(tmp_path)
+    add_extracted_leaf(run, "sim", "amplifier", ["typical"])
+    add_extracted_leaf(run, "sim", "level_shifter", ["typical"])
+    netlist = datasheet.bench_netlist(run, "sim", "schematic")
+    assert netlist == "extracted sampling_core amplifier level_shifter"
+    assert datasheet.netlist_words(netlist) == "schematic, sampling_core, amplifier and level_shifter extracted"
+    assert datasheet.netlist_words("extracted sampling_core") == "schematic, sampling_core extracted"
+
+
+def test_netlist_extracted_in_some_runs_only_fails(tmp_path):
+    run = case_run(tmp_path)
+    shutil.copytree(run / "spec" / "sim" / "typical", run / "spec" / "sim" / "fast")
+    add_extracted_leaf(run, "sim", "amplifier", ["fast"])
+    with pytest.raises(DatasheetError, match="amplifier is extracted in some runs"):
+        datasheet.bench_netlist(run, "sim", "schematic")
 
 
 def test_results_show_every_corner(tmp_path):
@@ -144,7 +170,7 @@ def whole(tmp_path, **changes):
     wave.write(run / "spec" / "sim" / "typical" / "sim.dat")
     arguments = {
         "config": CASE / "config.toml", "pending": CASE / "pending", "records": CASE / "records",
-        "model": CASE / "stage.py", "core": ROOT / "doc" / "sampling_core.png",
+        "model": CASE / "stage.py", "layouts": ROOT / "doc",
         "out": tmp_path / "doc",
     }
     arguments.update(changes)
