@@ -19,7 +19,7 @@ vshift_n shift_n OUTP dc {-level/2}
 rdc_n shift_n inn 1e11 noisy=0
 vshift_p shift_p OUTN dc {level/2}
 rdc_p shift_p inp 1e11 noisy=0
-ecm cmdc VSS value={v(VCMB)+30*((v(OUTP)+v(OUTN))/2-v(VCM))}
+ecm cmdc VSS value={v(VCMB)+10*((v(OUTP)+v(OUTN))/2-v(VCM))}
 rcmdc cmdc cmc 1e9
 .ends
 

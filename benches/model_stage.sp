@@ -5,7 +5,7 @@ firn-hold model: short stage run
 .options method=gear reltol=2e-4 klu
 
 * row timing, first row after the wake count
-.param row0=850n row=600n
+.param row0=1050n row=600n
 
 * control pins: reset, then straight into wake and rows
 venable enable 0 {vddl}
@@ -43,7 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save az tx sample col outp outn hold_p hold_n
-tran 2n 3.25u
+tran 2n 3.45u
 wrdata model_stage.dat az tx sample col outp outn hold_p hold_n
 quit 0
 .endc

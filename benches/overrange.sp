@@ -5,7 +5,7 @@
 .options method=gear reltol=5e-4 klu
 
 * row timing, first row after the wake count
-.param row0=850n row=600n
+.param row0=1050n row=600n
 
 * control pins: reset, then straight into wake and rows
 venable enable 0 {vddl}
@@ -46,7 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save az tx sample col outp outn hold_p hold_n
-tran 2n 6.85u
+tran 2n 7.05u
 wrdata overrange.dat az tx sample col outp outn hold_p hold_n
 .endc
 .end

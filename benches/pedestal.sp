@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save az tx sample col hold_p hold_n
-tran 2n 2.1u
+tran 2n 2.3u
 wrdata pedestal.dat az tx sample col hold_p hold_n
 .endc
 .end

@@ -68,7 +68,7 @@ save rst_n az tx sample vdd_a vddl_a vdd_b vddl_b col_a outp_a outn_a hold_p_a h
 * references and the level servos start at their own values (above). With the bench's
 * rails already up at 0 s, the first time point failed at fast (design notes).
 * A 20 ns print step lets the quiet ramps take long steps; the figures moved under 0.03 mV.
-tran 20n 24.5u uic
+tran 20n 24.7u uic
 let i_vt1_a = -i(v.xbench_a.xreferences.vt1_source)
 let i_vt2_a = -i(v.xbench_a.xreferences.vt2_source)
 let i_vt1_b = -i(v.xbench_b.xreferences.vt1_source)

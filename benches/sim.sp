@@ -4,7 +4,7 @@
 .options method=gear reltol=2e-4 klu
 
 * row timing, first row after the wake count
-.param row0=850n row=600n
+.param row0=1050n row=600n
 
 * clock held low for 2 us in the amplify phase of the last row
 venable enable_source 0 pwl(0 {vddl} {row0+5*row+430n} {vddl} {row0+5*row+431n} 0
@@ -52,7 +52,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save az tx sample col outp outn hold_p hold_n
-tran 2n 6.5u
+tran 2n 6.7u
 wrdata sim.dat az tx sample col outp outn hold_p hold_n
 .endc
 .end

@@ -48,7 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save pd az sample tv1 tv2 vt1 vt2 outp outn tbusp tbusn vt1_high vt2_high outp_high outn_high tbusp_high tbusn_high
-tran 2n 4.6u
+tran 2n 4.8u
 wrdata testmode_bus_low.dat pd az sample tv1 tv2 vt1 vt2 outp outn tbusp tbusn
 * the second stage's waves under the same names
 let vt1 = vt1_high

@@ -37,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save sleep az tx sample col hold_p hold_n
-tran 2n 4.7u
+tran 2n 4.9u
 wrdata wake.dat sleep az tx sample col hold_p hold_n
 .endc
 .end

@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry records a failure met while designing the stage, its cause and the fix. Figures
-come from schematic runs with the PDK's models unless an entry says otherwise.
+come from runs with the PDK's models, on the schematic unless an entry names an extraction.
 
 Level shifter too slow at low VDDL
 ----------------------------------
@@ -880,3 +880,120 @@ left the stretch row unmeasured, because a figure that small against a 2 mV limi
 like one printed without its unit's prefix. The model's deviation from a line really is
 about 20 uV at slow, so the model bench now lists linearity_mv under as_printed. The bench
 rerun at slow then gave 0.0201 mV, met.
+
+Common-mode memory after over-range rows
+----------------------------------------
+
+A band of eight rows with the pixel fully discharged (reset level 0.75 V, column down to
+0.11 to 0.15 V, so reset minus signal is 0.60 to 0.64 V) drove one output to about 0.08 V,
+where the NMOS cascode and sink are in triode, and the common-mode loop lost its hold of
+that side. The CMFB refreshed in cycles 7 to 11, in the amplify phase, so each band row
+stored its clipped common mode on the sense capacitors. At fast the held common mode of the
+zero row after the band was 0.542 V, 58 mV low, and each band row added to it (over-range
+bench, schematic leaves, core extracted).
+
+CMR1 now refreshes in reset, while AZ holds both outputs at the common mode, and CMR2
+recharges the refresh capacitors in the amplify phase and through the wake count. With CMR1
+in cycles 1 to 4 the zero row sat 5.42 mV low at fast (5.66, 3.78 and 4.74 mV at typical,
+slow and slow_hot), because the refresh closed 50 ns after the pixel's reset switch had
+opened and the common mode was still ringing from the band row. CMR1 in cycles 2 to 5 opens
+with AZ and left 1.12 mV at fast. The sim bench's held common mode at fast moved from
+3.22 mV to 2.50 mV with it.
+
+High output of an over-range row
+--------------------------------
+
+With one output clipped, the differential loop pulls the other output up to about its
+partner plus twice the input, and only the CMG-steered sinks pull back. At fast the high
+output reached 1.3228 V with two of the eleven sink units a side on CMG (over-range bench,
+CMR1 in cycles 2 to 5), against the column ADC's 1.32 V. Three units a side on CMG and
+eight on VBN, the same 22 units, keep it at 1.310 V at fast (1.288, 1.261 and 1.281 V at
+typical, slow and slow_hot), and the zero row's common mode within 0.65 mV at fast. The
+stability bench at fast and slow_hot gave the same loop and common-mode phase margins as
+before (68.0 and 80.1 degrees at fast).
+
+.. list-table:: Over-range attempts at fast, over-range bench, schematic leaves, core extracted
+   :header-rows: 1
+
+   * - Attempt
+     - Highest output
+     - Zero row common mode error
+   * - First cut (CMR1 in cycles 7 to 11, two CMG units)
+     - 1.27 V
+     - 58 mV
+   * - CMR1 in cycles 1 to 4
+     - 1.3229 V
+     - 5.42 mV
+   * - CMR1 in cycles 2 to 5
+     - 1.3228 V
+     - 1.12 mV
+   * - CMR1 in cycles 2 to 5, three CMG units a side
+     - 1.3101 V
+     - 0.65 mV
+
+The bench pixel's PMOS transfer switch stops the diffusion near its threshold, so the
+column does not reach 0 V. A column that did would ask for more than 1.32 V on the high
+side, because the output follows the input until the pair is fully steered.
+
+Level shifter layout
+--------------------
+
+The kit's generators drew the 1.2 V inverter's minimum devices (0.3 and 0.5 um wide, 0.13 um
+long) with vias and tap rings that broke the Via1, metal spacing, metal area and
+implant-to-gate rules. They are drawn without vias, with the ring pulled back, and with
+vias of their own on widened Metal1. On the 2 um latch PMOS the generator's Metal2 gate pad
+came 0.2 um from the drain's Metal2 (M2.b), so its gate and source get one Via1 each in
+place of the generator's strips. The generator does not join the two outer drains of the
+two-finger tail, and LVS split COMMON into two nets until a Metal3 link joined them. Along
+the PMOS ring's top the thick-oxide marker was 0.84 um wide (TGO.f), so both rings' diffusion
+is 0.4 um wide.
+
+The drawn shifter is 21.0 x 17.4 um. Q and Q_B carry 1.904 and 1.918 fF of their own metal,
+HV and HV_B 4.538 and 4.540 fF, and the dummy timing at the AZ load is 0.0741 ns at fast on
+the extraction against 0.0773 ns on the schematic (level_shifter bench).
+
+Merged fingers
+--------------
+
+A test cell of one 8-finger PMOS and one 5-finger NMOS, merged into one device each with w
+and ng summed, gave the per-finger netlist's drain current and gate capacitance to seven
+digits, but 1.7 to 3.1% more drain capacitance at the four corners. The kit's gate
+resistance grows with ng, and the extra resistance shows in the drain admittance. Each group
+is now written as one finger with m, which matched every figure (layout/merge_fingers.py
+--multiplier, the Makefile's default).
+
+Amplifier layout
+----------------
+
+With its gate bars joined, the kit's MOS generator draws the Metal2 gate bar 0.15 um from
+the strips' Metal2, which gave 1180 M2.b errors. The amplifier's devices are drawn without
+gate vias, with Via1 and Via2 patches that grow away from the device. The one-sided gate
+contact of the 0.3 and 0.4 um CMFB switches sat 0.16 um from the terminal Metal1 (M1.b), and
+their terminal pads were under the Metal1 area (M1.d), so their gate contacts are moved out
+to 0.32 um and the terminals get Metal1 patches.
+
+The generator's full-length strip Metal2 and unmirrored straps first gave each folding node
+167 fF of wiring. Shorter strip vias and straps mirrored about the centre line cut it to
+142 fF and gave 1.2 degrees of loop margin back.
+
+The first extraction held the stage's output common mode 5.62 mV from 0.6 V at fast (sim
+bench), against 3.22 mV with the schematic amplifier. A CTL bus ran beside the CMC bus,
+about 2.6 fF a side, and CTLP and CTLN float while CMR1 is open. The buses are now ordered
+CTL, VCMB, CMC, VCM, REF, OUT, so static lines separate the floating ones, and CMC stops at
+its own switches. The coupling fell to 0.57 fF a side and the error to 2.45 mV at fast.
+
+Sinks do not fit as three rows of eight within the core's width, because a 32/2 um unit is
+12.2 um wide. They are four rows of six with a one-finger dummy at each row end. With an
+odd number of units on each side no exact common centroid exists, and the VBN groups sit
+0.11 of a pitch apart in x.
+
+Operating point of the per-finger amplifier
+-------------------------------------------
+
+On signoff's per-finger extraction (268 active fingers and 50 dummy fingers) the amplifier's
+loop bench lost its operating point at the slow corner. Gmin and source stepping failed
+with NaN on the bias block's nodes, and the transient fallback left the outputs at 1.37 V.
+Start values on the tail, the folding nodes and the outputs, colder bias start values, KLU,
+a node shunt and more iterations did not help. The same bench on the merged extraction (37
+devices, every capacitor kept) converges at every corner, so the amplifier's own row and
+every stage bench use the merged netlist.

@@ -16,7 +16,7 @@ from model.stage import line_deviation
 
 BLOCKS = ("core", "amplifier", "drive", "loop")
 STAGE_NAMES = ["az", "tx", "sample", "col", "outp", "outn", "hold_p", "hold_n"]
-STAGE_STOP = 3.25e-6
+STAGE_STOP = 3.45e-6
 STAGE_ROWS = 4
 SWING = 0.6
 SWEEP_POINTS = 61

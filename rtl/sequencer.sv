@@ -24,7 +24,10 @@ module sequencer (
   output logic ready
 );
 
-  localparam logic [4:0] WAKE_LAST = 5'd11;
+  // A wake count of 12 cycles released the clamp while VCMB was still settling under the
+  // drawn amplifier's bias-line metal, and the first row's common mode sat 5.3 mV high
+  // at slow_hot (sim bench), against 0.8 mV with 16
+  localparam logic [4:0] WAKE_LAST = 5'd15;
   localparam logic [4:0] ROW_LAST = 5'd11;
   localparam logic [4:0] TEST_ROW_LAST = 5'd22;
 

@@ -122,7 +122,7 @@ module sequencer_tb;
       synced_sleep = sync[1];
       sync = {sync[0], sleep};
       row_end = phase == IDLING || phase == PRECHARGING ||
-                (phase == WAKING && cycle == 11) ||
+                (phase == WAKING && cycle == 15) ||
                 (phase == IN_ROW && cycle == row_length - 1);
       if (phase == OFF) begin
         if (!synced_sleep) begin
