@@ -254,8 +254,8 @@ module sequencer_tb;
     first = sample_falls[0] - sleep_fall;
     second = sample_falls[1] - sleep_fall;
     $display("  %s: first SAMPLE fall %0.0f ns, second %0.0f ns after SLEEP fell", label, first, second);
-    if (first != 1251ns) fail($sformatf("first SAMPLE fall at %0.0f ns, expected 1251", first));
-    if (second != 1851ns) fail($sformatf("second SAMPLE fall at %0.0f ns, expected 1851", second));
+    if (first != 1451ns) fail($sformatf("first SAMPLE fall at %0.0f ns, expected 1451", first));
+    if (second != 2051ns) fail($sformatf("second SAMPLE fall at %0.0f ns, expected 2051", second));
   endtask
 
   initial begin
