@@ -31,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vddl) i(vdd) i(vddl) sample
-tran 2n 1.95u
+tran 2n 2.15u
 let i_vdd = i(vdd)
 let i_vddl = i(vddl)
 wrdata power.dat vdd vddl i_vdd i_vddl sample

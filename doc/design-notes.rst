@@ -997,3 +997,32 @@ Start values on the tail, the folding nodes and the outputs, colder bias start v
 a node shunt and more iterations did not help. The same bench on the merged extraction (37
 devices, every capacitor kept) converges at every corner, so the amplifier's own row and
 every stage bench use the merged netlist.
+
+Common mode of the first row with the amplifier drawn
+------------------------------------------------------
+
+With the amplifier extracted, the first row after the wake held its common mode 5.3 mV above
+0.6 V at slow_hot (sim bench, sampling_core, amplifier and level_shifter extracted), and the
+error fell by about a quarter each row after it. The clamp holds CMC on VCMB through the wake
+count and CMR2 charges the refresh capacitors to VCM - VCMB, so both store VCMB as it is
+when the clamp releases. The amplifier's own bias-line metal (about 224 fF on VBN) slowed the
+bias lines, and after 12 cycles VCMB had not reached its final level. A release of the clamp
+after 6 cycles with one refresh in the wake count was tried first and held the first row
+240 mV high at slow_hot, because the refresh then stored the unsettled amplifier. The wake
+count is now 16 cycles, and the first row's common mode was 0.8 mV from 0.6 V at slow_hot.
+The first SAMPLE falls 1.45 us after SLEEP, against the specification's 2 us for the wake.
+
+Model amplify deck at fast with the amplifier drawn
+---------------------------------------------------
+
+With the extracted amplifier, the model's amplify loop deck lost its operating point at fast
+again (source stepping failed) with its common-mode servo at a gain of 30. At a gain of 10
+it converges, and the model agreed with the transistors within 0.003% at fast.
+
+High output of an over-range row with the amplifier drawn
+---------------------------------------------------------
+
+With the amplifier extracted, the high output of the over-range band reached 1.336 V at fast
+(signoff run), against 1.310 V on the schematic amplifier and the column ADC's 1.32 V. The
+row is listed in signoff/pending with the three attempts above. A fourth CMG unit a side, or
+a column clamp that keeps the column above about 0.2 V, is the next step, and neither is done.

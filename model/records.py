@@ -53,7 +53,7 @@ def write(path, lines):
 def corner_records(out, records):
     folders = run_folders(out)
     fitted = {corner: Parameters.load(pick(folders, corner) / "parameters.json") for corner in CI_CORNERS}
-    source = "model bench (signoff sim signoff/firn_hold.toml model), sampling_core extracted, other leaves schematic"
+    source = "model bench (signoff sim signoff/firn_hold.toml model), sampling_core, amplifier and level_shifter extracted, other leaves schematic"
 
     lines = header("model-records", source, "Every fitted model parameter at each CI corner.")
     lines.append("corner,parameter,value,unit")
@@ -102,7 +102,7 @@ def temperature_records(out, records):
         rows.append((PROCESS_CORNERS.index(match.group(1)), round(float(match.group(2))), match.group(1),
                      line_deviation(inputs, outputs)[0]))
     lines = header("model-temperature",
-                   "model_blocks bench (benches/model_records.toml), block simulations only, sampling_core extracted",
+                   "model_blocks bench (benches/model_records.toml), block simulations only, sampling_core, amplifier and level_shifter extracted",
                    f"Model gain, the slope of the held output over a {SWING} V swing, refitted at each temperature.")
     lines.append("corner,temp_c,gain")
     lines += [f"{corner},{temp},{gain:.6f}" for _, temp, corner, gain in sorted(rows)]
