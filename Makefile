@@ -108,7 +108,7 @@ MERGE_OPTIONS ?= --multiplier
 
 build/merged/%.spice: build/%.gds build/%.spice layout/merge_fingers.py
 	rm -f build/extracted/$*.spice
-	signoff extract $(MERGE_CONFIG) $*
+	signoff extract -D merged= $(MERGE_CONFIG) $*
 	@test -s build/extracted/$*.spice || { echo "signoff extract wrote no build/extracted/$*.spice"; exit 1; }
 	python3 layout/merge_fingers.py $(MERGE_OPTIONS) build/extracted/$*.spice $@
 

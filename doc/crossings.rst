@@ -53,12 +53,11 @@ signoff/firn_hold.toml and adds these corners):
 
 The benches are stability (amplifier and bias), level_shifter, vddl_detector and sim (the
 whole stage, the shortest bench that holds the sampling core and the sequencer). The run
-below is ``make crossings JOBS=8`` of 2026-12-23 on this design: the stage on the schematic
-with sampling_core extracted from its layout. It took about 3 minutes with nothing else on
-the machine. Every one of the 24 runs gave its figures. The sim bench's figures below come
-from a rerun of its six crossings (``signoff sim benches/crossings.toml sim`` with the six
-crossings, -j 4) after its reltol went from 1e-4 to 2e-4 (design notes, "Bench run time in
-CI"); the other three benches were not changed.
+below is ``make crossings JOBS=5`` of 2026-12-23 on this design: sampling_core, amplifier
+(its parallel fingers merged) and level_shifter extracted from their layouts, bias,
+test_network and vddl_detector on their schematics. It took 4 minutes 37 seconds beside
+other runs. 20 of the 24 runs gave their figures, and the vddl_detector bench stopped at
+four crossings (Failures, below).
 
 Results
 -------
@@ -74,37 +73,37 @@ Whole stage, sim bench (rows gain, settling, function, output_common_mode):
      - Level error
      - Common mode error
    * - fast_hot_low
-     - 2.0023
-     - 136.5 ns
-     - 1.83 mV
-     - 1.69 mV
+     - 2.0036
+     - 132.6 ns
+     - 2.22 mV
+     - 1.68 mV
    * - fast_cold_high
-     - 2.0040
-     - 105.5 ns
-     - 3.28 mV
-     - 2.96 mV
+     - 2.0050
+     - 102.5 ns
+     - 2.24 mV
+     - 1.49 mV
    * - typical_cold
-     - 2.0018
-     - 113.2 ns
-     - 2.25 mV
-     - 2.07 mV
+     - 2.0027
+     - 111.2 ns
+     - 1.26 mV
+     - 0.85 mV
    * - typical_hot
-     - 2.0014
-     - 148.0 ns
-     - 2.23 mV
-     - 1.98 mV
+     - 2.0025
+     - 141.2 ns
+     - 1.46 mV
+     - 1.09 mV
    * - slow_bcs
-     - 2.0007
-     - 109.3 ns
-     - 1.11 mV
-     - 1.08 mV
+     - 2.0017
+     - 107.7 ns
+     - 1.22 mV
+     - 0.97 mV
    * - fast_wcs
-     - 2.0023
-     - 150.6 ns
-     - 3.23 mV
-     - 2.94 mV
+     - 2.0034
+     - 145.2 ns
+     - 1.49 mV
+     - 0.96 mV
 
-All met: settling is within the 170 ns budget (design review R13) at every crossing.
+All met.
 
 Amplifier, stability bench (rows loop_stability, cm_stability, open_loop_gain):
 
@@ -116,36 +115,39 @@ Amplifier, stability bench (rows loop_stability, cm_stability, open_loop_gain):
      - CM phase margin
      - Open-loop gain, one output at 0.28 V
    * - fast_hot_low
-     - 66.9 deg
+     - 64.3 deg
      - 80.3 deg
-     - 62.4 dB, not met
+     - 62.7 dB, not met
    * - fast_cold_high
-     - 66.7 deg
+     - 64.1 deg
      - 80.2 deg
      - 68.9 dB
    * - typical_cold
-     - 67.6 deg
-     - 80.4 deg
+     - 65.2 deg
+     - 80.3 deg
      - 68.8 dB
    * - typical_hot
-     - 68.7 deg
-     - 80.6 deg
-     - 62.1 dB, not met
+     - 66.2 deg
+     - 80.4 deg
+     - 62.4 dB, not met
    * - slow_bcs
-     - 65.3 deg
-     - 80.2 deg
+     - 62.7 deg
+     - 80.1 deg
      - 68.7 dB
    * - fast_wcs
-     - 70.9 deg
-     - 80.8 deg
-     - 62.4 dB, not met
+     - 68.6 deg
+     - 80.7 deg
+     - 62.7 dB, not met
 
-The open-loop gain misses 66 dB at the three crossings at 85 C, as at the slow_hot and fast
-corners: the NMOS cascode and sink share 9 UT of drain voltage at the low output when hot
-(design notes, "Open-loop gain at the lowest output"). It stays open in signoff/pending
-under firn_hold:spec:open_loop_gain. The closed-loop gain row is met at every crossing.
+The smallest loop phase margin is 62.7 degrees at slow_bcs, against 60. The open-loop gain
+misses 66 dB at the three crossings at 85 C, as at the slow_hot and fast corners: the NMOS
+cascode and sink share 9 UT of drain voltage at the low output when hot (design notes,
+"Open-loop gain at the lowest output"). It stays open in signoff/pending under
+firn_hold:spec:open_loop_gain, with its three attempts under out_of_reach. The closed-loop
+gain row is met at every crossing.
 
-Switch drivers, level_shifter bench (rows dummy_timing, shifter_at_release):
+Switch drivers, level_shifter bench on the extracted shifter (rows dummy_timing,
+shifter_at_release):
 
 .. list-table::
    :header-rows: 1
@@ -156,37 +158,38 @@ Switch drivers, level_shifter bench (rows dummy_timing, shifter_at_release):
      - Flips at VDDL 0.87 V
      - Static current
    * - fast_hot_low
-     - 3.18 / 3.27 ns
-     - 0.145 ns
-     - yes, 3.62 ns
-     - 5.2 nA
+     - 3.27 / 3.37 ns
+     - 0.139 ns
+     - yes, 3.77 ns
+     - 4.9 nA
    * - fast_cold_high
-     - 1.91 / 1.99 ns
-     - 0.070 ns
-     - yes, 2.71 ns
-     - 0.29 nA
+     - 1.96 / 2.04 ns
+     - 0.067 ns
+     - yes, 2.83 ns
+     - 0.09 nA
    * - typical_cold
-     - 2.38 / 2.47 ns
-     - 0.109 ns
-     - yes, 3.91 ns
-     - 0.21 nA
+     - 2.46 / 2.56 ns
+     - 0.105 ns
+     - yes, 4.11 ns
+     - 0.01 nA
    * - typical_hot
-     - 3.11 / 3.20 ns
-     - 0.124 ns
-     - yes, 4.30 ns
-     - 1.18 nA
+     - 3.22 / 3.31 ns
+     - 0.119 ns
+     - yes, 4.52 ns
+     - 0.84 nA
    * - slow_bcs
-     - 3.19 / 3.31 ns
-     - 0.174 ns
-     - yes, 7.52 ns
-     - 0.03 nA
+     - 3.32 / 3.45 ns
+     - 0.167 ns
+     - yes, 8.01 ns
+     - 0.002 nA
    * - fast_wcs
-     - 2.51 / 2.57 ns
-     - 0.077 ns
-     - yes, 3.30 ns
-     - 6.2 nA
+     - 2.57 / 2.64 ns
+     - 0.074 ns
+     - yes, 3.44 ns
+     - 5.9 nA
 
-All met: AZ_B rises after AZ falls at every crossing.
+All met: AZ_B rises after AZ falls at every crossing, by 0.067 ns at the least
+(fast_cold_high).
 
 VDDL-good detector, vddl_detector bench (rows vddl_release, vddl_assert, vddl_safe_state,
 vddl_detector_current):
@@ -205,37 +208,41 @@ vddl_detector_current):
      - 0
      - 0.099 uA
    * - fast_cold_high
-     - 0.974 V
-     - 0.923 V
-     - 0
-     - 0.056 uA
+     - no value
+     - no value
+     - no value
+     - no value
    * - typical_cold
-     - 0.954 V
-     - 0.903 V
-     - 0
-     - 0.041 uA
+     - no value
+     - no value
+     - no value
+     - no value
    * - typical_hot
-     - 0.902 V
-     - 0.835 V
-     - 0
-     - 0.074 uA
+     - no value
+     - no value
+     - no value
+     - no value
    * - slow_bcs
      - 0.977 V
      - 0.926 V
      - 0
      - 0.055 uA
    * - fast_wcs
-     - 0.878 V
-     - 0.812 V
-     - 0
-     - 0.060 uA
+     - no value
+     - no value
+     - no value
+     - no value
 
-All met: the release lies between 0.85 and 1.0 V and the assert above 0.7 V at every
-crossing.
+The two crossings that ran are met.
 
 Failures
 --------
 
-The only row missed at the crossings is the open-loop gain at the three hot crossings, listed
-in signoff/pending with the corners where it is missed. No crossing needed a mend, so none
-became a row of its own.
+The open-loop gain misses its row at the three hot crossings, listed in signoff/pending.
+
+The vddl_detector bench stopped with "timestep too small" on the detector's bias node
+(xdut.nbias) at fast_cold_high, typical_cold, typical_hot and fast_wcs, 2.9 to 10.3 ms into
+its slow VDDL ramp. The same bench ran at all six crossings with the schematic shifters in
+the last run before the shifter was drawn, and it runs at the four CI corners with the
+drawn shifter. The failure is not mended, and it is listed in signoff/pending under
+vddl_detector_crossings.
