@@ -597,9 +597,16 @@ gives unless noted.
      - 64.7 dB
 
 The 4 um sinks were dropped for the wake settling above and the 3 um ones for the same
-reason. The closed-loop gain that the sim bench measures stays within 0.2% of 2 at every
+reason. The closed-loop gain that the sim bench measures stays within 0.3% of 2 at every
 corner. Reaching 66 dB at 85 C would need the NMOS cascodes gain-boosted, which is not
-done; the row is pending.
+done. The row carries out_of_reach in signoff/firn_hold.toml with the records of the three
+sizings (doc/records/open_loop_gain_attempt1.csv to attempt3.csv) and stays pending.
+
+The closed loop shows little of the missing gain. At slow_hot, in the signoff run with
+sampling_core, amplifier and level_shifter extracted, the held difference over the input is
+2.0013 in the 0.15 V row and 2.0007 to 2.0010 in the three 0.30 V rows (sim bench, held
+values printed to 0.1 mV), so the gain falls by well under 0.1% at full scale. With the
+amplifier extracted the open-loop gain is 62.2 dB at slow_hot and 62.7 dB at fast.
 
 Settling and pedestal attempts
 ------------------------------

@@ -6,6 +6,8 @@ review") and of the cases from its later reviews. Results name the run that gave
 are runs on the IHP SG13G2 models with the stage on the schematic and sampling_core extracted
 from its layout, made on 2026-12-23 in the signoff run of signoff/firn_hold.toml at the
 four corners (typical, slow, slow_hot, fast, in that order), unless a line says otherwise.
+R22 to R32 come from the review of the stage as built and of the drawing plan, and their
+results are runs with sampling_core, amplifier and level_shifter extracted.
 
 .. list-table::
    :header-rows: 1
@@ -184,6 +186,103 @@ four corners (typical, slow, slow_hot, fast, in that order), unless a line says 
      - level_shifter bench at the AZ load: 0.44 to 0.63 ns of overlap before, a gap of
        0.116 / 0.174 / 0.197 / 0.077 ns after (project row dummy_timing), met. Pedestal mean
        at typical without mismatch +0.041 mV before, +0.002 mV after (design notes).
+   * - R22 common mode after an over-range row
+     - After an over-range row the in-range rows held their common mode 3 to 4 mV lower, 6.9
+       mV from 0.6 V at fast.
+     - medium
+     - CMR1 refreshes the CMFB in reset (cycles 2 to 5), while AZ holds both outputs at the
+       common mode, and CMR2 recharges the refresh capacitors in the amplify phase and
+       through the wake count. Three of the eleven sink units a side are steered by CMG
+       (design notes).
+     - over-range bench, eight over-range rows, amplifier and shifter extracted: zero row
+       after the band within 1.68 / 0.98 / 2.25 / 1.27 mV of 0.6 V against 5 mV, and every
+       row after it within 2.33 mV of its level, met. Fixed.
+   * - R23 mismatch samples at the hot corners
+     - At fast and slow_hot one pedestal sample of 20 lost its operating point (NaN on the
+       phase buffers' nodes).
+     - medium
+     - Not built yet. make mc keeps its typical corner; the hot-corner runs belong with the
+       drawing of the bias block, whose per-finger netlist lost the operating point in the
+       same way.
+     - signoff run, pedestal, typical: 30 of 30 samples gave a value with the amplifier and
+       shifter extracted. make mc at fast and slow_hot not run.
+   * - R24 open-loop gain at the lowest output
+     - 66 dB at a 0.28 V output is missed at the hot corners.
+     - low
+     - The amplifier's sizes stay as drawn. The row carries out_of_reach with the records of
+       its three attempts (doc/records/open_loop_gain_attempt1.csv to attempt3.csv).
+     - stability bench, amplifier extracted: 66.6 / 68.7 / 62.2 / 62.7 dB, and 62.4 to 62.7
+       dB at the three crossings at 85 C. Still open and listed in signoff/pending. The sim
+       rows at slow_hot give a closed-loop gain of 2.0006.
+   * - R25 margins with the amplifier drawn
+     - Settling had 40 ns of margin at slow_hot and the loop 8 degrees, with estimated output
+       loads.
+     - high
+     - The amplifier is drawn with mirrored folding nodes and outputs (142 fF of wiring on
+       each folding node, 31 fF on each output), and every stage bench runs it extracted.
+     - signoff run with sampling_core, amplifier and level_shifter extracted: settling 123.3
+       / 119.2 / 153.5 / 130.1 ns, loop margin 65.9 / 66.0 / 66.8 / 65.4 deg, gain 2.0027 /
+       2.0009 / 2.0006 / 2.0048, pedestal 3.00 mV, met. Fixed.
+   * - R26 dummy timing on the drawn shifter
+     - AZ_B rose only 0.077 ns after AZ fell at fast, on the schematic shifter.
+     - medium
+     - The shifter is drawn with its halves mirrored (Q 1.904 fF and Q_B 1.918 fF of their
+       own metal), and its dummy-timing row is judged on the extraction in
+       signoff/level_shifter.toml and in the stage.
+     - level_shifter bench on the extracted shifter: 0.111 / 0.167 / 0.190 / 0.074 ns, and
+       0.067 ns at the least at the crossings (fast_cold_high), met. Fixed.
+   * - R27 a gain of 4
+     - A gain of 4 on today's amplifier settles in about 231 ns at slow_hot.
+     - note
+     - None until the second gain is specified. The amplifier's unit plans and row counts are
+       variables at the top of layout/amplifier.tcl.
+     - none.
+   * - R28 device count of the extractions
+     - signoff extracts every finger as its own device, and the stage benches would do about
+       1.6 times the device work.
+     - high
+     - The amplifier (318 fingers, 268 of them active) signs off on a merged extraction given
+       as extracted = path: each group of parallel fingers is one device with m, every
+       capacitor kept (layout/merge_fingers.py). The level shifter's 18 devices are signoff's
+       own extraction.
+     - signoff checked the merged netlist against the schematic and Magic's capacitance (lvs
+       and pex). CI time and the longest bench run are in the README. Fixed for the
+       amplifier; the bias is not drawn yet.
+   * - R29 floating CMFB nodes
+     - 0.054 fF from CTLP or CTLN to a phase line uses up the common-mode margin at fast.
+     - high
+     - CMC, CTLP, CTLN, REFP and REFN couple only to their own switch gates, 0.016 to 0.05 fF
+       each. The first extraction held the common mode 5.62 mV from 0.6 V at fast because a
+       CTL bus ran beside the CMC bus; static buses now separate them.
+     - sim bench at fast on the first amplifier extraction, then signoff run: held common
+       mode 0.89 / 0.61 / 0.84 / 1.83 mV against 5 mV, met. Fixed.
+   * - R30 a band of over-range rows
+     - A band of fully discharged pixels carries about three times the error of one row, and
+       one output can reach the ADC's 1.32 V.
+     - high
+     - The over-range bench runs eight such rows, then a zero row and a full-scale row, at
+       every corner, as four project rows. The CMFB refresh in reset and three CMG units a
+       side are its mends.
+     - over-range bench: highest output 1.312 / 1.283 / 1.303 / 1.336 V, not met at fast,
+       listed in signoff/pending with its three attempts (design notes). The zero row's
+       difference within 0.17 mV of 2 x its input and the other rows met.
+   * - R31 sinks within the core's width
+     - 22 sink units in one row would be about 293 um wide.
+     - medium
+     - Four rows of six units with one-finger dummies at the row ends, the CMG units in the
+       middle rows, the tail folded into two rows; row plans are script variables.
+     - signoff run signoff/amplifier.toml: DRC clean, LVS match, 103.4 x 145.0 um. Fixed.
+   * - R32 leaf rows on the leaf alone
+     - The amplifier alone has no bias lines and a phase margin at 0.5 pF alone would
+       mislead.
+     - medium
+     - The amplifier's row runs the reset configuration with the bias block, the core's Cs
+       and Ct and the ADC load (benches/amplifier_loop.sp), on the merged extraction. The
+       stability and level_shifter benches were run at the crossings with the leaves
+       extracted.
+     - signoff run signoff/amplifier.toml: 66.0 / 66.3 / 67.0 / 65.5 deg, met. make
+       crossings: loop margin 62.7 deg at the least (slow_bcs), dummy timing 0.067 ns at the
+       least (doc/crossings.rst). Fixed.
    * - Sequencer, case 1: SLEEP at the clock gate
      - SLEEP reaches the enable of the root clock gate straight from the pin, so a SLEEP fall
        close to a CLK rise can leave the gate's latch metastable and cut a short pulse of the

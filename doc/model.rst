@@ -31,7 +31,7 @@ Parameters and their block simulations
 --------------------------------------
 
 The model bench (``model`` in signoff/firn_hold.toml) runs four block decks through the
-same header and netlists as every other bench, sampling_core extracted, fits the model,
+same header and netlists as every other bench, the drawn leaves extracted, fits the model,
 and then runs the whole stage for four rows.
 
 .. list-table::
@@ -86,9 +86,9 @@ Recorded figures
 ----------------
 
 Every figure here is from the model or from the model bench's stage run on transistors,
-with sampling_core extracted and the other leaves on the schematic. The records were written
-on 2026-12-23 by ``make model-records JOBS=2`` and ``make model-temperature JOBS=2`` on a
-clean clone.
+with sampling_core, amplifier and level_shifter extracted and the other leaves on the
+schematic. The records were written on 2026-12-23 by ``make model-records JOBS=2`` and
+``make model-temperature JOBS=2`` in the working checkout of this design, beside other runs.
 
 .. list-table:: Model against transistors (doc/records/model_agreement.csv)
    :header-rows: 1
@@ -98,32 +98,32 @@ clean clone.
      - Transistor gain
      - Error
    * - typical
-     - 2.00085
-     - 2.00090
-     - -0.003%
+     - 2.00169
+     - 2.00190
+     - -0.010%
    * - slow
-     - 2.00018
-     - 2.00045
-     - -0.013%
+     - 2.00092
+     - 2.00121
+     - -0.015%
    * - slow_hot
-     - 1.99904
-     - 1.99884
-     - 0.010%
+     - 1.99990
+     - 1.99992
+     - -0.001%
    * - fast
-     - 2.00204
-     - 2.00174
-     - 0.015%
+     - 2.00315
+     - 2.00318
+     - -0.002%
 
-The model's deviation from a line over a 0.6 V swing is 0.020 mV at slow
-(doc/records/model_transfer_slow.csv), against the specification's 2 mV, and 0.11, 0.12
-and 0.21 mV at typical, slow_hot and fast. Its settling time for a 0.6 V step is 110, 99,
-130 and 113 ns at typical, slow, slow_hot and fast (doc/records/model_settling.csv). It
+The model's deviation from a line over a 0.6 V swing is 0.021 mV at slow
+(doc/records/model_transfer_slow.csv), against the specification's 2 mV, and 0.10, 0.11
+and 0.19 mV at typical, slow_hot and fast. Its settling time for a 0.6 V step is 109, 98,
+129 and 110 ns at typical, slow, slow_hot and fast (doc/records/model_settling.csv). It
 counts the amplifier loop alone, from the start of the output step, so the sim bench's
 figure, taken from the TX edge with the column moving, is 13 to 30 ns longer.
 
 Refitted from block simulations at each temperature from -20 to 85 C, the model gain (the
-slope of the held output over a 0.6 V swing) stays within 2.00175 to 2.00190 at typical,
-2.00010 to 2.00020 at slow process and 2.00400 to 2.00413 at fast process, each at its
+slope of the held output over a 0.6 V swing) stays within 2.00256 to 2.00270 at typical,
+2.00081 to 2.00090 at slow process and 2.00493 to 2.00505 at fast process, each at its
 corner's supply (doc/records/model_gain_temperature.csv). doc/records/model_parameters.csv
 holds every parameter at the four CI corners. Each file names the make target and the runs
 that wrote it.

@@ -73,15 +73,7 @@ set vdd_x 49.0
 set vss_x 47.0
 set vbn_x 46.0
 
-proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+source layout/draw.tcl
 
 proc hwire {layer y x0 x1 {width 0.4}} {
     set h [expr {$width / 2.0}]
@@ -91,14 +83,6 @@ proc hwire {layer y x0 x1 {width 0.4}} {
 proc vwire {layer x y0 y1 {width 0.4}} {
     set h [expr {$width / 2.0}]
     rect $layer [expr {$x - $h}] [expr {min($y0, $y1) - $h}] [expr {$x + $h}] [expr {max($y0, $y1) + $h}]
-}
-
-# paint metal pads first and cuts last, because a cut carries both of its metals
-proc stack {x y low high} {
-    set size {1 0.8 2 0.8 3 0.8 4 0.8 5 1.4 6 2.0}
-    for {set k $low} {$k <= $high} {incr k} { square m$k $x $y [dict get $size $k] }
-    set cut {1 0.4 2 0.4 3 0.4 4 0.4 5 0.62}
-    for {set k $low} {$k < $high} {incr k} { square via$k $x $y [dict get $cut $k] }
 }
 
 # Metal4 trunk with a Via3 at every line it joins
@@ -111,14 +95,6 @@ proc trunk {x y0 y1 joins {layer m4}} {
 proc place {cell name x y} {
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $name
-}
-
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 proc ring {type x y width height} {

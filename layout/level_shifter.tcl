@@ -14,10 +14,7 @@ set wait_x 10.4
 set wait_y -3.6
 set bottom -8.2
 
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
+source layout/draw.tcl
 
 # Paint a via of the smallest size with its metals, the lower one along y and the upper
 # along x. Metal1 needs 5 nm more round Via1 than the other metals.
@@ -42,14 +39,6 @@ proc place {cell name x y {flip 0} {contact both}} {
         getcell $cell child 0 0 parent ${x}um [expr {$y + $shift}]um
     }
     identify $name
-    select clear
-}
-
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    select area label
-    port make
     select clear
 }
 

@@ -26,35 +26,11 @@ set trunk {COL -49 CTB -45 OUTP -9 OUTN 9 VSS 45 VREF 49}
 proc column_x {i} { expr {($i - 1.5) * $::pitch} }
 proc row_y {j} { expr {($j - 1.5) * $::pitch} }
 
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# paint metal pads first and cuts last, because a cut carries both of its metals
-proc stack {x y low high} {
-    set size {1 0.8 2 0.8 3 0.8 4 0.8 5 1.4 6 2.0}
-    for {set k $low} {$k <= $high} {incr k} { square m$k $x $y [dict get $size $k] }
-    set cut {1 0.4 2 0.4 3 0.4 4 0.4 5 0.62}
-    for {set k $low} {$k < $high} {incr k} { square via$k $x $y [dict get $cut $k] }
-}
+source layout/draw.tcl
 
 proc place {cell name x y} {
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $name
-}
-
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 # generate the PDK devices

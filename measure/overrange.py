@@ -5,8 +5,8 @@ import sys
 import numpy as np
 
 from measure.cli import run
-from measure.rows import COMMON_MODE, read_rows, worst
-from measure.waves import MeasurementError, load
+from measure.rows import COMMON_MODE, load_rows, worst
+from measure.waves import MeasurementError
 
 NAMES = ["az", "tx", "sample", "col", "outp", "outn", "hold_p", "hold_n"]
 BAND_ROWS = 8
@@ -14,11 +14,7 @@ SMALLEST_BAND_INPUT = 0.5
 
 
 def figures(options):
-    waves = load(options.dir / "overrange.dat", NAMES, options.stop)
-    rows = read_rows(waves)
-    print(f"read {len(rows)} rows")
-    if len(rows) != options.rows:
-        raise MeasurementError(f"{len(rows)} rows, expected {options.rows}")
+    waves, rows = load_rows(options.dir / "overrange.dat", NAMES, options.stop, options.rows)
     for index, row in enumerate(rows):
         kind = "band" if index < BAND_ROWS else "after"
         print(f"  {kind} row at {row.sample_fall * 1e6:.3f} us: input {row.input_difference:+.4f} V, "

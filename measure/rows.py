@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.waves import MeasurementError, crossings, last_before, value_at
+from measure.waves import MeasurementError, crossings, last_before, load, value_at
 
 COMMON_MODE = 0.6
 LOGIC_THRESHOLD = 0.6
@@ -70,6 +70,16 @@ def read_rows(waves, input_p="col", input_n=None, strobe="tx"):
             hold_n=value_at(time, waves["hold_n"], sample_fall + HOLD_DELAY),
         ))
     return rows
+
+
+def load_rows(path, names, stop_time, expected):
+    """Waveforms of a stage bench and its rows, which must number expected."""
+    waves = load(path, names, stop_time)
+    rows = read_rows(waves)
+    print(f"read {len(rows)} rows")
+    if len(rows) != expected:
+        raise MeasurementError(f"{len(rows)} rows, expected {expected}")
+    return waves, rows
 
 
 def check_signs(rows, smallest=0.02):

@@ -3,8 +3,8 @@
 import sys
 
 from measure.cli import run
-from measure.rows import COMMON_MODE, check_signs, fit_gain, read_rows, settling_time, worst
-from measure.waves import MeasurementError, load
+from measure.rows import COMMON_MODE, check_signs, fit_gain, load_rows, settling_time, worst
+from measure.waves import MeasurementError
 
 NAMES = ["az", "tx", "sample", "col", "outp", "outn", "hold_p", "hold_n"]
 STRETCHED = 1e-6
@@ -13,11 +13,7 @@ FINAL_MARGIN = 5e-9
 
 
 def figures(options):
-    waves = load(options.dir / "sim.dat", NAMES, options.stop)
-    rows = read_rows(waves)
-    print(f"read {len(rows)} rows")
-    if len(rows) != options.rows:
-        raise MeasurementError(f"{len(rows)} rows, expected {options.rows}")
+    waves, rows = load_rows(options.dir / "sim.dat", NAMES, options.stop, options.rows)
     check_signs(rows)
     for row in rows:
         print(f"  row at {row.sample_fall * 1e6:.3f} us: input {row.input_difference:+.4f} V, "

@@ -26,8 +26,11 @@ runs from 3.3 V on sg13_hv devices; a sequencer at 1.2 V times it from a 20 MHz 
 
 Leaves (xschem/): sampling_core, amplifier, bias, level_shifter, vddl_detector,
 test_network. The stage (spice/firn_hold.spice) joins them with the estimated wire loads of
-the nets between them. sampling_core is drawn (layout/sampling_core.tcl) and every stage
-bench simulates its extracted netlist. The sequencer is rtl/sequencer.sv; benches run it in
+the routes between them. sampling_core, amplifier and level_shifter are drawn
+(layout/LEAF.tcl), and every stage bench simulates their extracted netlists: sampling_core
+and level_shifter as signoff extracts them, the amplifier with each group of parallel
+fingers merged into one device (layout/merge_fingers.py, 33 devices for 318 fingers, every
+capacitor kept). bias, test_network and vddl_detector are still schematics. The sequencer is rtl/sequencer.sv; benches run it in
 Icarus through d_cosim, and the sleep and power benches run it as its Yosys netlist on the
 kit's transistor-level sg13g2 cells. The kit's stock OpenROAD flow places and routes it
 (flow/). The stage's Python model (model/, doc/model.rst) takes its parameters from block
@@ -35,36 +38,43 @@ simulations at each corner. doc/datasheet.md is the datasheet.
 
 ## Results
 
-Figures from `signoff run signoff/firn_hold.toml` in `.ci/run` on a clean clone with an
-empty HOME, on 2026-12-23, with the stage on the schematic (xschem netlists of the leaves,
-kit models, estimated wire loads between leaves) and sampling_core extracted from its
-layout. The model rows compare the model with the transistors, and the sequencer and flow
-rows come from Icarus and OpenROAD. Corners, in this order in each row: typical (tt, 3.3 V,
-27 C, VDDL 1.2 V), slow (ss, 3.0 V, -20 C, VDDL 1.08 V, passives wcs), slow_hot (ss, 3.0 V,
-85 C, VDDL 1.08 V, passives wcs) and fast (ff, 3.6 V, 85 C, VDDL 1.32 V, passives bcs).
+Figures from `signoff run signoff/firn_hold.toml` on 2026-12-23 on this design, with
+sampling_core, amplifier and level_shifter extracted from their layouts and bias,
+test_network and vddl_detector on their schematics (xschem netlists, kit models), with the
+estimated wire loads of the routes between leaves. The same figures came out of `.ci/run`
+on a clean clone (CI time, below). The model rows compare the model with the transistors,
+and the sequencer and flow rows come from Icarus and OpenROAD. Corners, in this order in
+each row: typical (tt, 3.3 V, 27 C, VDDL 1.2 V), slow (ss, 3.0 V, -20 C, VDDL 1.08 V,
+passives wcs), slow_hot (ss, 3.0 V, 85 C, VDDL 1.08 V, passives wcs) and fast (ff, 3.6 V,
+85 C, VDDL 1.32 V, passives bcs).
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| gain | 1.97 to 2.03 | 2.0018 / 2.0001 / 1.9996 / 2.0035 | sim |
-| settling to 0.1% | 200 ns max | 128.1 / 123.1 / 159.5 / 135.4 ns | sim |
-| function (level error) | 30 mV max | 2.27 / 1.28 / 1.33 / 3.22 mV | sim |
-| pedestal | -5 to 5 mV | abs(mean) + 3 sigma 1.69 mV (mean +0.14 mV, sigma 0.52 mV), 30 of 30 samples | pedestal, typical |
-| wake | 2 us max | 1.29 us at every corner | wake |
-| test step VT1 error | -3 to 3 % | -0.19 / -0.20 / -0.11 / -0.18 % | testmode |
-| test step VT2 error | -3 to 3 % | -0.22 / -0.22 / -0.18 / -0.23 % | testmode |
-| sleep current | 2 uA max at fast | 1.49 uA | sleep, fast |
-| active power | 0.6 mW max at typical | 0.483 mW | power, typical |
-| loop phase margin | 60 deg min | 68.3 / 68.3 / 69.1 / 68.0 deg | stability |
-| CM phase margin | 45 deg min | 80.5 / 80.7 / 80.9 / 80.4 deg | stability |
-| startup | 2 us max | 0.31 / 0.33 / 0.35 / 0.30 us | startup |
-| input noise (stretch) | 350 uV max | 246 / 220 / 261 / 277 uV, from .noise | noise |
-| model gain against the transistors | -0.5 to 0.5 % | -0.003 / -0.013 / +0.010 / +0.015 % | model |
-| linearity over 0.6 V (stretch), on the model | 2 mV max at slow | 0.020 mV | model, slow |
+| gain | 1.97 to 2.03 | 2.0027 / 2.0009 / 2.0006 / 2.0048 | sim |
+| settling to 0.1% | 200 ns max | 123.3 / 119.2 / 153.5 / 130.1 ns | sim |
+| function (level error) | 30 mV max | 1.31 / 0.75 / 0.93 / 2.55 mV | sim |
+| pedestal | -5 to 5 mV | abs(mean) + 3 sigma 3.00 mV, 30 of 30 samples | pedestal, typical |
+| wake | 2 us max | 1.49 us at every corner | wake |
+| test step VT1 error | -3 to 3 % | -0.18 / -0.18 / -0.13 / -0.19 % | testmode |
+| test step VT2 error | -3 to 3 % | -0.20 / -0.19 / -0.17 / -0.21 % | testmode |
+| sleep current | 2 uA max at fast | 1.47 uA | sleep, fast |
+| active power | 0.6 mW max at typical | 0.484 mW | power, typical |
+| loop phase margin | 60 deg min | 65.9 / 66.0 / 66.8 / 65.4 deg | stability |
+| CM phase margin | 45 deg min | 80.4 / 80.5 / 80.5 / 80.4 deg | stability |
+| startup | 2 us max | 0.33 / 0.34 / 0.37 / 0.31 us | startup |
+| input noise (stretch) | 350 uV max | 248 / 222 / 264 / 280 uV, from .noise | noise |
+| model gain against the transistors | -0.5 to 0.5 % | -0.010 / -0.015 / -0.001 / -0.002 % | model |
+| linearity over 0.6 V (stretch), on the model | 2 mV max at slow | 0.021 mV | model, slow |
 | sequencer testbench failures | 0 max | 0 (RTL and gates) | sequencer |
 | sequencer outputs unknown after reset | 0 max | 0 (16 input cases, RTL and gates) | sequencer |
 | route violations in the stock OpenROAD flow | 0 max | 0 | flow |
-| setup slack, slow and fast Liberty, 5% derate | 0 ns min | 37.93 ns | flow |
-| hold slack, slow and fast Liberty, 5% derate | 0 ns min | 0.186 ns | flow |
+| setup slack, slow and fast Liberty, 5% derate | 0 ns min | 37.06 ns | flow |
+| hold slack, slow and fast Liberty, 5% derate | 0 ns min | 0.178 ns | flow |
+
+The pedestal's 30 samples on the merged amplifier draw the kit's width and length mismatch
+(3 nm on each device) once for each merged group rather than once for each unit, so they
+overstate that part of the mismatch. Its sigma was 0.52 mV with the schematic amplifier and
+two CMG units a side in the last run before the amplifier was drawn.
 
 The model bench fits the model from block simulations at each corner and compares its gain
 with a four-row run of the whole stage on transistors at the same corner. The model carries
@@ -79,21 +89,44 @@ The project's own rows, in signoff/firn_hold.toml:
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| open-loop gain, one output at 0.28 V | 66 dB min | 66.6 / 68.7 / 61.9 / 62.4 dB, not met (pending) | stability |
-| held output common mode | 5 mV max | 2.05 / 1.28 / 1.27 / 3.22 mV | sim |
-| highest output while VDDL is absent | 1.32 V max | 0.611 / 0.678 / 0.600 / 0.600 V | poweron |
-| largest current from VT1 or VT2 through power-on, wake and one row | 1 uA max | 0.089 / 0.204 / 0.060 / 0.046 uA | poweron |
-| first row after power-on, level error | 30 mV max | 1.73 / 0.32 / 0.25 / 3.44 mV | poweron |
+| open-loop gain, one output at 0.28 V | 66 dB min | 66.6 / 68.7 / 62.2 / 62.7 dB, not met (out of reach, pending) | stability |
+| held output common mode | 5 mV max | 0.89 / 0.61 / 0.84 / 1.83 mV | sim |
+| highest output while VDDL is absent | 1.32 V max | 0.607 / 0.668 / 0.600 / 0.600 V | poweron |
+| largest current from VT1 or VT2 through power-on, wake and one row | 1 uA max | 0.109 / 0.238 / 0.048 / 0.044 uA | poweron |
+| first row after power-on, level error | 30 mV max | 4.08 / 3.74 / 4.88 / 5.06 mV | poweron |
 | VDDL-good release | 0.85 to 1.0 V | 0.927 / 0.941 / 0.883 / 0.932 V | vddl_detector |
 | VDDL-good assert | 0.7 V min | 0.869 / 0.890 / 0.816 / 0.865 V | vddl_detector |
 | detector current | 0.2 uA max at fast | 0.10 uA | vddl_detector, fast |
-| dummy timing (AZ_B rises after AZ falls) | 0 ns min | 0.116 / 0.174 / 0.197 / 0.077 ns | level_shifter |
+| dummy timing (AZ_B rises after AZ falls) | 0 ns min | 0.111 / 0.167 / 0.190 / 0.074 ns | level_shifter |
+| highest output through eight over-range rows | 1.32 V max | 1.312 / 1.283 / 1.303 / 1.336 V, not met at fast (pending) | overrange |
+| zero row after the band, difference against 2 x input | 1 mV max | 0.064 / 0.040 / 0.169 / 0.066 mV | overrange |
+| zero row after the band, common mode | 5 mV max | 1.68 / 0.98 / 2.25 / 1.27 mV | overrange |
+| rows after the band, level error | 30 mV max | 1.71 / 1.00 / 2.33 / 1.31 mV | overrange |
 
-sampling_core alone (`signoff run signoff/sampling_core.toml`): DRC and LVS clean, charge
-ratio Cs/Cf of each side 1.9995 to 2.0000 from the extracted netlist at its four corners
-(2.000 within 0.3%), 104.1 x 118.0 um (12,282 um²).
+The over-range bench runs eight rows with the pixel fully discharged, then a zero row and a
+full-scale row. The bench pixel's PMOS transfer switch stops its diffusion near threshold,
+so the column falls to 0.11 to 0.15 V rather than to 0 V, and reset minus signal reaches
+0.60 to 0.64 V. The CMFB refreshes in reset (CMR1 in cycles 2 to 5), so a clipped output
+in the amplify phase leaves no common-mode error for the rows after it (design notes,
+"Common-mode memory after over-range rows").
 
-Four planted faults, each a patch that signoff applies to a copy (tests/faults/), were
+Each drawn leaf has its own configuration of kind analog, with DRC, LVS, extraction and one
+row on the leaf alone at the four corners, and each ended SIGNOFF PASS:
+
+| Leaf | Size | Row | Figure |
+|---|---|---|---|
+| sampling_core | 104.1 x 118.0 um | charge ratio Cs/Cf of each side, 2.000 within 0.3% | 1.9995 to 2.0000 |
+| amplifier | 103.4 x 145.0 um | loop phase margin in the reset configuration with the bias block, the core's Cs and Ct and the ADC load, 60 deg min | 66.0 / 66.3 / 67.0 / 65.5 deg |
+| level_shifter | 21.0 x 17.4 um | dummy timing at the AZ load, 0 ns min | 0.111 / 0.167 / 0.190 / 0.074 ns |
+
+The amplifier's row runs on its merged extraction, the netlist that the stage benches use,
+because signoff's per-finger netlist lost its operating point at the slow corner (design
+notes, "Operating point of the per-finger amplifier"). signoff's LVS still compares the
+drawn layout with the schematic. The sink array is four rows of six units, the widest row
+that fits the core's width, and the unit plans are variables at the top of
+layout/amplifier.tcl.
+
+Five planted faults, each a patch that signoff applies to a copy (tests/faults/), were
 caught in the same CI run:
 
 | Fault | Slip | Row that catches it | Result under the fault |
@@ -102,9 +135,12 @@ caught in the same CI run:
 | vbnc_diode_width | bias block's VBNC diode drawn 0.6 um wide instead of 6 um, so the cascodes leave saturation at the low output and the model's A(Vout) collapses there | gain | 1.9301 to 1.9807, three corners below 1.97 |
 | pixel_reset_with_az | PIXEL_RESET released on the edge where AZ opens | sequencer_bench | 104 failures |
 | ct_unit_in_cf | an OUTP unit drawn where a Ct unit belongs in the core, so one side has three Cf units (signoff/sampling_core.toml) | charge_ratio | Cs/Cf 1.3333 on that side against 2.000 within 0.3% |
+| amplifier_sink_on_foldn | a FOLDP sink unit drawn on FOLDN in the amplifier's sink plan (signoff/amplifier.toml) | lvs | nine VBN sink units on FOLDN and seven on FOLDP against eight each |
 
-`make mc`, the pedestal's 200-sample fixed-seed mismatch run at typical on the schematic with
-the core extracted, gave abs(mean) + 3 sigma 2.07 mV against 5 mV (mean +0.10 mV, sigma
+`make mc`, the pedestal's 200-sample fixed-seed mismatch run at typical, was not run again
+on this design. Its record is from the design before the CMFB refresh moved into reset,
+before three sink units a side went to CMG, and before the amplifier and the shifter were
+drawn. On the schematic with the core extracted it gave abs(mean) + 3 sigma 2.07 mV against 5 mV (mean +0.10 mV, sigma
 0.66 mV, samples from -1.63 to +2.19 mV, column step within -0.16 to +0.14 mV). All 200
 samples gave a value and none needed the transient fallback. It was run on 2026-12-23 on
 this design with `make mc JOBS=3` beside other runs, in about 100 minutes, and its samples
@@ -113,17 +149,20 @@ command after its first try stopped on a missing doc/records folder, which it no
 
 `make model-records` and `make model-temperature` write the model's records in doc/records/
 (the four CI corners, and the gain from -20 to 85 C at the typical, slow and fast process
-corners). doc/model.rst gives their figures and runs. The model's gain stays within 2.00175
-to 2.00190 at typical, 2.00010 to 2.00020 at slow and 2.00400 to 2.00413 at fast process over
-temperature.
+corners). doc/model.rst gives their figures and runs. They were rerun on 2026-12-23 on this design
+with the three leaves extracted. The model's gain stays within 2.00256 to 2.00270 at typical,
+2.00081 to 2.00090 at slow and 2.00493 to 2.00505 at fast process over temperature.
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges,
-outside CI. doc/crossings.rst records each result with its run: every row is met at every
-crossing except the open-loop gain at the three crossings at 85 C (62.1 to 62.4 dB).
+outside CI. doc/crossings.rst records each result with its run, with the three leaves
+extracted. Every row is met at every crossing except the open-loop gain at the three
+crossings at 85 C (62.4 to 62.7 dB), and the vddl_detector bench stopped with "timestep too
+small" at four of the six crossings, which is listed in signoff/pending. The smallest loop
+margin is 62.7 degrees (slow_bcs) and the smallest dummy timing 0.067 ns (fast_cold_high).
 
-`signoff sim` words each row as met "on the schematic" even where sampling_core is
-extracted; its last line names the cells simulated from their schematics, and sampling_core
-is not among them.
+`signoff sim` words each row as met "on the schematic" even where leaves are extracted; its
+last line names the cells simulated from their schematics, and sampling_core, amplifier and
+level_shifter are not among them.
 
 Left out, and not run: the flow's GDS of the sequencer has not been through the kit's DRC,
 and the flow's own `make lvs`, which fails as installed, is not run (the flow bench checks
@@ -133,8 +172,10 @@ output common mode set at DC by a controlled source through 1 to 100 Gohm in pla
 stage's own common-mode loop. The sim, wake, power, poweron, sleep, pedestal, testmode and
 model_stage benches run the whole stage with its own loop.
 
-The one row not met, the open-loop gain at the lowest output, is listed with its figures in
-signoff/pending, which `make check` prints. The last `signoff run` result is the one to
+The rows not met are listed with their figures in signoff/pending, which `make check`
+prints: the open-loop gain at the lowest output (out of reach, with its three attempts
+under out_of_reach in signoff/firn_hold.toml), the highest output of the over-range band at
+fast, and the detector bench at four crossings. The last `signoff run` result is the one to
 trust: the tables above are a record of single runs.
 
 ## Use
@@ -159,18 +200,24 @@ sequencer-bench` and `make flow` run the sequencer bench and the flow as signoff
 flow works in build/flow, about 90 s on 2 cores). `make datasheet` fails, naming the input,
 when the signoff run, a record or a docstring of model/stage.py is missing or unreadable.
 
-`make layout` draws sampling_core with the kit's Magic device generators, runs `signoff run
-signoff/sampling_core.toml` (DRC, LVS, extraction and the charge-ratio row), and runs the sim
-bench again on the extracted core. The core is 104.1 x 118.0 um: its 16 cap_cmim units sit
-in a 4 x 4 common centroid inside a ring of 20 dummies, and its switches share one guard ring
-below them. `make layout-png` writes doc/sampling_core.png from the built GDS
-(doc/sampling_core_layout.rst).
+`make layout` draws every drawn leaf (sampling_core, amplifier, level_shifter) with the kit's
+Magic device generators, merges the amplifier's extracted fingers, runs `signoff run
+signoff/LEAF.toml` for each (DRC, LVS, extraction and its row), and runs the sim bench again
+on the stage with the three leaves extracted. The core is 104.1 x 118.0 um: its 16 cap_cmim
+units sit in a 4 x 4 common centroid inside a ring of 20 dummies, and its switches share
+one guard ring below them. The amplifier is 103.4 x 145.0 um: its input pair is a two-row
+common centroid with dummy units at both row ends, its 22 sink units a 4 x 6 array with the
+CMG units in the middle rows, and its CMFB switches and capacitors are mirrored about the
+centre line below the output stage, with static buses between the floating CMFB nodes. The
+level shifter is 21.0 x 17.4 um with its two halves mirrored. `make layout-png` writes
+doc/LEAF.png for each drawn leaf from its built GDS (doc/sampling_core_layout.rst).
 
 ## Tools
 
 The project needs the machine's `signoff` command, the project's sign-off: `signoff run
 signoff/firn_hold.toml` judges every locked row of the specification on the benches in
-signoff/firn_hold.toml, and `signoff run signoff/sampling_core.toml` the drawn core. Only a
+signoff/firn_hold.toml, and `signoff run signoff/LEAF.toml` each drawn leaf (sampling_core,
+amplifier, level_shifter). Only a
 last line of SIGNOFF PASS is signed off; anything else, whatever the rows above it say, is
 not. It also needs xschem, Magic, KLayout, ngspice 45 with the IHP SG13G2 kit under
 $PDK_ROOT, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME,
