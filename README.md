@@ -126,12 +126,12 @@ drawn layout with the schematic. The sink array is four rows of six units, the w
 that fits the core's width, and the unit plans are variables at the top of
 layout/amplifier.tcl.
 
-Five planted faults, each a patch that signoff applies to a copy (tests/faults/), were
-caught in the same CI run:
+Five planted faults stand as patches that signoff applies to a copy (tests/faults/). Four
+were caught in the CI run, and wide_cascode is a listed miss:
 
 | Fault | Slip | Row that catches it | Result under the fault |
 |---|---|---|---|
-| wide_cascode | NMOS cascodes drawn 1280 um wide instead of 128 um | loop_stability | 55.4 to 57.0 deg against 60 deg |
+| wide_cascode | NMOS cascodes drawn 1280 um wide instead of 128 um in the amplifier's schematic | loop_stability | not run: the stage now simulates the drawn amplifier, so signoff refuses the patched schematic; listed in signoff/pending (it gave 55.4 to 57.0 deg against 60 deg on the schematic amplifier) |
 | vbnc_diode_width | bias block's VBNC diode drawn 0.6 um wide instead of 6 um, so the cascodes leave saturation at the low output and the model's A(Vout) collapses there | gain | 1.9301 to 1.9807, three corners below 1.97 |
 | pixel_reset_with_az | PIXEL_RESET released on the edge where AZ opens | sequencer_bench | 104 failures |
 | ct_unit_in_cf | an OUTP unit drawn where a Ct unit belongs in the core, so one side has three Cf units (signoff/sampling_core.toml) | charge_ratio | Cs/Cf 1.3333 on that side against 2.000 within 0.3% |
@@ -225,14 +225,15 @@ Python 3 with NumPy, pytest and matplotlib, and make. `.ci/run`
 installs the packages and calls `make check`.
 
 CI time: `.ci/run` prints "make check took N s" last. On 2026-12-23, on a clean clone with
-an empty HOME on this machine (8 cores, AMD EPYC), make check took 971 s and `.ci/run` 974 s
-(16.2 minutes) in all, 5977 CPU-seconds (user and system). It ended SIGNOFF OPEN for
-firn_hold, with only the open-loop gain row of signoff/pending open, and SIGNOFF PASS for
-sampling_core, exit status 0. The spec check took 721 s and the three faults of firn_hold
-235 s. The longest bench run at one corner was the power bench's at 287 s; every other run
-took 161 s or less (the model bench 112 to 128 s, the flow 68 s). The same commit on a
-second clean clone, run on two of the cores (`taskset -c 0,1`, so that signoff and the flow
-saw 2 cores), took 2980 s for make check and 2983 s (49.7 minutes) for `.ci/run`, with the
-spec check at 2503 s and the faults at 458 s, and gave the same verdicts and figures. The
-figures in the tables above are from the 8-core run, and `make datasheet` on each clone
-wrote doc/datasheet.md and its plots byte for byte as they are committed.
+an empty HOME on this machine (8 cores, AMD EPYC), `.ci/run` took 1471 s (24.5 minutes) in
+all, 8928 CPU-seconds (user and system). The spec check of firn_hold took 1050 s and its
+three faults 327 s, and each leaf configuration took under a minute. That run ended
+SIGNOFF FAIL for firn_hold on one item, the wide_cascode fault, which now stands in
+signoff/pending with its reason, and SIGNOFF PASS for amplifier, level_shifter and
+sampling_core. Every bench run at one corner but these took 180 s or less under CI's load:
+the power bench 446 s, sleep at fast 204 s, testmode at fast 195 s, wake at typical and fast
+192 s, over-range at typical 191 s and poweron at typical and slow 181 s. The aim of
+3 minutes a bench run is missed there. The same machine ran the sim bench of the commit
+before this work at fast in 171 s with nothing else running, against 135 s in the CI run
+recorded for that commit, so part of the excess is the machine's speed on this day. The
+run on two cores was not repeated for this design.
