@@ -599,7 +599,7 @@ def render_results(rows, report, run_label, config, records):
 
 def render_open(rows, pending, records):
     by_name = {row.name: row for row in rows}
-    spec_lines, part_lines = [], []
+    spec_lines, part_lines, fault_lines = [], [], []
     for key, reason in pending:
         parts = key.split(":")
         if len(parts) == 3 and parts[1] == "spec":
@@ -616,6 +616,8 @@ def render_open(rows, pending, records):
                 best = f"{row.worst} {row.unit} at {row.where}".replace("  ", " ")
             spec_lines.append([f"{row.about} (`{row.name}`)", f"{row.limit} {row.unit}".strip(),
                                best, reason])
+        elif len(parts) == 3 and parts[1] == "faults":
+            fault_lines.append([f"`{parts[2]}`", reason])
         elif len(parts) == 1:
             part_lines.append([f"`{key}`", reason])
         else:
@@ -627,9 +629,12 @@ def render_open(rows, pending, records):
                  table(["Row", "Limit", "Best figure", "Reason"], spec_lines), ""]
     else:
         text += ["No row of the specification is open in the signoff pending list.", ""]
+    if fault_lines:
+        text += ["These planted faults are listed as misses, not caught in the signoff run:", "",
+                 table(["Fault", "Reason"], fault_lines), ""]
     if part_lines:
-        text += ["These parts of the project are listed as not built yet:", "",
-                 table(["Part", "Reason"], part_lines)]
+        text += ["These items of the project are listed as open:", "",
+                 table(["Item", "Reason"], part_lines)]
     return "\n".join(text)
 
 

@@ -218,3 +218,22 @@ def test_missing_model_fails_the_datasheet(tmp_path, capsys):
     assert "model source missing" in capsys.readouterr().err
     assert not (out / "datasheet.md").exists()
     assert not (out / "datasheet").exists()
+
+
+# open items
+def test_open_items_of_every_kind(tmp_path):
+    rows = list(read(case_run(tmp_path)).values())
+    pending = [("case:spec:startup", "slow start"), ("case:faults:wide_slip", "patched leaf is drawn"),
+               ("report", "not built")]
+    records = datasheet.read_records(CASE / "records")
+    text = datasheet.render_open(rows, pending, records)
+    assert "| bias start-up, |VDD| ramp to 1% (`startup`) |" in text.replace("\\|", "|")
+    assert "| `wide_slip` | patched leaf is drawn |" in text
+    assert "| `report` | not built |" in text
+
+
+def test_unknown_pending_key_fails(tmp_path):
+    rows = list(read(case_run(tmp_path)).values())
+    records = datasheet.read_records(CASE / "records")
+    with pytest.raises(DatasheetError, match="not understood"):
+        datasheet.render_open(rows, [("case:lvs:cell:extra", "why")], records)
