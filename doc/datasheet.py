@@ -192,8 +192,8 @@ def bench_netlist(run, bench, listed):
     texts = [path.read_text() for path in folders]
     extracted = []
     for leaf in DRAWN_LEAVES:
-        mark = f"* {leaf}, extracted by Magic"
-        found = [mark in text for text in texts]
+        marks = (f"* {leaf}, extracted by Magic", f"* {leaf}, extracted by the project")
+        found = [any(mark in text for mark in marks) for text in texts]
         if any(found) and not all(found):
             raise DatasheetError(f"bench {bench}: {leaf} is extracted in some runs and not in others")
         if all(found):

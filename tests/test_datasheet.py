@@ -59,17 +59,17 @@ def test_results_table_read(tmp_path):
     assert rows["linearity"].stretch and not rows["gain"].stretch
 
 
-def add_extracted_leaf(run, bench, leaf, corners):
+def add_extracted_leaf(run, bench, leaf, corners, extractor="Magic"):
     for corner in corners:
         cells = run / "spec" / bench / corner / "cells.spice"
         cells.parent.mkdir(parents=True, exist_ok=True)
         text = cells.read_text() if cells.exists() else ""
-        cells.write_text(text + f"* {leaf}, extracted by Magic\n.subckt {leaf} A B\n.ends\n")
+        cells.write_text(text + f"* {leaf}, extracted by {extractor}\n.subckt {leaf} A B\n.ends\n")
 
 
 def test_netlist_names_every_extracted_leaf(tmp_path):
     run = case_run(tmp_path)
-    add_extracted_leaf(run, "sim", "amplifier", ["typical"])
+    add_extracted_leaf(run, "sim", "amplifier", ["typical"], "the project")
     add_extracted_leaf(run, "sim", "level_shifter", ["typical"])
     netlist = datasheet.bench_netlist(run, "sim", "schematic")
     assert netlist == "extracted sampling_core amplifier level_shifter"
