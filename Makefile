@@ -84,7 +84,7 @@ test:
 	python3 -m pytest -q tests
 
 # drawn leaves, each by its own script with the PDK's Magic device generators
-build/%.gds: layout/%.tcl layout/draw.tcl
+build/%.gds: layout/%.tcl layout/helpers/draw.tcl
 	@mkdir -p build
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null

@@ -73,7 +73,7 @@ set vdd_x 49.0
 set vss_x 47.0
 set vbn_x 46.0
 
-source layout/draw.tcl
+source layout/helpers/draw.tcl
 
 proc hwire {layer y x0 x1 {width 0.4}} {
     set h [expr {$width / 2.0}]

@@ -14,7 +14,7 @@ set wait_x 10.4
 set wait_y -3.6
 set bottom -8.2
 
-source layout/draw.tcl
+source layout/helpers/draw.tcl
 
 # Paint a via of the smallest size with its metals, the lower one along y and the upper
 # along x. Metal1 needs 5 nm more round Via1 than the other metals.

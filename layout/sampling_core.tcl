@@ -26,7 +26,7 @@ set trunk {COL -49 CTB -45 OUTP -9 OUTN 9 VSS 45 VREF 49}
 proc column_x {i} { expr {($i - 1.5) * $::pitch} }
 proc row_y {j} { expr {($j - 1.5) * $::pitch} }
 
-source layout/draw.tcl
+source layout/helpers/draw.tcl
 
 proc place {cell name x y} {
     getcell $cell child 0 0 parent ${x}um ${y}um
