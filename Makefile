@@ -90,7 +90,7 @@ build/%.gds: layout/%.tcl layout/helpers/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# DRC, LVS, extraction and the ratio row, then the stage on the extracted core
+# each drawn leaf's DRC, LVS, extraction and row, then the stage on the extracted leaves
 layout: netlist rtl $(STAGE_LAYOUT)
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff sim $(CONFIG) sim --corner $(CORNER) $(AT)

@@ -225,15 +225,14 @@ Python 3 with NumPy, pytest and matplotlib, and make. `.ci/run`
 installs the packages and calls `make check`.
 
 CI time: `.ci/run` prints "make check took N s" last. On 2026-12-23, on a clean clone with
-an empty HOME on this machine (8 cores, AMD EPYC), `.ci/run` took 1471 s (24.5 minutes) in
-all, 8928 CPU-seconds (user and system). The spec check of firn_hold took 1050 s and its
-three faults 327 s, and each leaf configuration took under a minute. That run ended
-SIGNOFF FAIL for firn_hold on one item, the wide_cascode fault, which now stands in
-signoff/pending with its reason, and SIGNOFF PASS for amplifier, level_shifter and
-sampling_core. Every bench run at one corner but these took 180 s or less under CI's load:
-the power bench 446 s, sleep at fast 204 s, testmode at fast 195 s, wake at typical and fast
-192 s, over-range at typical 191 s and poweron at typical and slow 181 s. The aim of
-3 minutes a bench run is missed there. The same machine ran the sim bench of the commit
-before this work at fast in 171 s with nothing else running, against 135 s in the CI run
-recorded for that commit, so part of the excess is the machine's speed on this day. The
-run on two cores was not repeated for this design.
+an empty HOME on this machine (8 cores, AMD EPYC), make check took 1398 s and `.ci/run`
+1402 s (23.4 minutes) in all, 8533 CPU-seconds (user and system). It ended SIGNOFF OPEN for
+firn_hold, with only items of signoff/pending open, and SIGNOFF PASS for amplifier,
+level_shifter and sampling_core, exit status 0. The spec check of firn_hold took 999 s and
+its three faults 312 s, and each leaf configuration took under a minute. Every bench run at
+one corner but these took 180 s or less under CI's load: the power bench 418 s, wake at fast
+192 s, sleep at fast 191 s, testmode at fast 190 s and at slow 185 s, and poweron at typical
+183 s. The aim of 3 minutes a bench run is missed there. The same machine ran the sim bench
+of the commit before this work at fast in 171 s with nothing else running, against 135 s in
+the CI run recorded for that commit, so part of the excess is the machine's speed on this
+day. The run on two cores was not repeated for this design.

@@ -77,12 +77,15 @@ is sampled high. The sequencer's outputs are registered on the rising clock edge
 
 | Phase | Cycles | AZ | CMR1 / CMR2 | PIXEL_RESET | TX | SAMPLE | Action |
 |---|---|---|---|---|---|---|---|
-| reset | 0 to 5 | 1 | 0 / 1 from cycle 1 | 1 in cycles 0 to 3 | 0 | 1 in cycles 4 and 5 | amplifier in unity gain, Cs stores reset level and offset, ADC capacitors reconnected |
-| amplify | 6 to 10 | 0 | 1 from cycle 7 / 0 | 0 | 1 in cycle 7 | 1 | AZ opens, the dummies close, TX moves the column to its signal level |
-| hold | 11 | 0 | 1 / 0 | 0 | 0 | 0 | the ADC holds the difference |
+| reset | 0 to 5 | 1 | 1 in cycles 2 to 5 / 0 | 1 in cycles 0 to 3 | 0 | 1 in cycles 4 and 5 | amplifier in unity gain, Cs stores reset level and offset, ADC capacitors reconnected |
+| amplify | 6 to 10 | 0 | 0 / 1 from cycle 7 | 0 | 1 in cycle 7 | 1 | AZ opens, the dummies close, TX moves the column to its signal level |
+| hold | 11 | 0 | 0 / 1 | 0 | 0 | 0 | the ADC holds the difference |
 
 The amplifier has 200 ns from the TX edge to the fall of SAMPLE, and SAMPLE falls 250 ns
-after AZ. CMR1 and CMR2 switch the CMFB capacitors with one guard cycle between them.
+after AZ. CMR1 refreshes the CMFB in reset, while both outputs sit at the common mode, so
+an over-range row with one output clipped leaves no common-mode error for the rows after it.
+CMR2 recharges the refresh capacitors in the amplify phase and through the wake count, with
+one guard cycle between it and CMR1.
 PIXEL_RESET falls two cycles before AZ opens, so the kick of the pixel's reset switch is
 already on the column when the reset level is stored, and the double sampling removes it.
 SAMPLE rises two cycles before AZ opens, because the ADC capacitors still hold the previous
@@ -90,8 +93,8 @@ row and their charge must be absorbed while the amplifier is in unity gain.
 
 When you raise SLEEP, the sequencer finishes the current row, raises PD and CLAMP, and then
 stops its own clock. When SLEEP falls, a two-stage synchroniser passes it, PD falls, and a
-wake count of 12 cycles follows with the outputs clamped to VCM and AZ closed. READY rises
-at the end of the wake count and rows follow START. The first SAMPLE falls 1.25 us after
+wake count of 16 cycles follows with the outputs clamped to VCM and AZ closed. READY rises
+at the end of the wake count and rows follow START. The first SAMPLE falls 1.45 us after
 SLEEP falls. RST_N puts the sequencer into power-down, so every start goes through the wake
 count.
 
@@ -131,43 +134,47 @@ The figures below are those of the last signoff run (`signoff run signoff/firn_h
 
 | Row | Limit | Worst | Figures | Run, bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| closed-loop differential gain, 2.00 within 1.5%, on transistors with the extracted core (`gain`) | at least 1.97, at most 2.03 V/V | 2.0035 V/V at fast | typical 2.0018<br>slow 2.0001<br>fast 2.0035<br>slow_hot 1.9996 | signoff run, sim | schematic, sampling_core extracted | met |
-| untrimmed output-referred differential pedestal, \|mean\| plus three sigma over mismatch at typical (`pedestal`) | at least -5, at most 5 mV | 1.6879 mV at typical, 3sigma of 30 samples | typical, 3sigma of 30 samples: -1.3991 and 1.6879 | signoff run, pedestal | schematic, sampling_core extracted | met |
+| closed-loop differential gain, 2.00 within 1.5%, on transistors with the extracted core (`gain`) | at least 1.97, at most 2.03 V/V | 2.0048 V/V at fast | typical 2.0027<br>slow 2.0009<br>fast 2.0048<br>slow_hot 2.0006 | signoff run, sim | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| untrimmed output-referred differential pedestal, \|mean\| plus three sigma over mismatch at typical (`pedestal`) | at least -5, at most 5 mV | -2.9958 mV at typical, 3sigma of 30 samples | typical, 3sigma of 30 samples: -2.9958 and 2.7284 | signoff run, pedestal | schematic, sampling_core, amplifier and level_shifter extracted | met |
 | untrimmed output-referred differential pedestal, \|mean\| plus three sigma over mismatch at typical, 200 samples (`make mc`) | at least -5, at most 5 mV | 2.073 mV at typical | mean +0.099 mV, sigma 0.658 mV | make mc, pedestal | schematic, sampling_core extracted | record, outside signoff |
-| settling to 0.1% of a 0.6 V differential output step (`settling`) | at most 200 ns | 159.5 ns at slow_hot | typical 128.1<br>slow 123.12<br>fast 135.43<br>slow_hot 159.5 | signoff run, sim | schematic, sampling_core extracted | met |
-| wake from power-down to gain within 0.1% of its settled value (`wake`) | at most 2 us | 1.2914 us at slow | typical 1.2912<br>slow 1.2914<br>fast 1.2911<br>slow_hot 1.2914 | signoff run, wake | schematic, sampling_core extracted | met |
-| first test-mode step on the test bus against test voltage times Ct/Cf (`test_step_low`) | at least -3, at most 3 % | -0.20097 % at slow | typical -0.19047<br>slow -0.20097<br>fast -0.18083<br>slow_hot -0.11027 | signoff run, testmode | schematic, sampling_core extracted | met |
-| second test-mode step on the test bus against test voltage times Ct/Cf (`test_step_high`) | at least -3, at most 3 % | -0.23047 % at fast | typical -0.22128<br>slow -0.21899<br>fast -0.23047<br>slow_hot -0.1806 | signoff run, testmode | schematic, sampling_core extracted | met |
-| power-down supply current over both rails, bench reference excluded (`sleep_current`) | at most 2 uA | 1.4934 uA at fast | fast 1.4934 | signoff run, sleep | schematic, sampling_core extracted | met |
-| active power over both rails (`active_power`) | at most 0.6 mW | 0.48281 mW at typical | typical 0.48281 | signoff run, power | schematic, sampling_core extracted | met |
-| worst single-ended held output against 0.6 V plus or minus (reset minus signal), whole stage (`function_typical`) | at most 30 mV | 2.2652 mV at typical | typical 2.2652 | signoff run, sim | schematic, sampling_core extracted | met |
-| worst single-ended held output against 0.6 V plus or minus (reset minus signal), whole stage (`function`) | at most 30 mV | 3.2189 mV at fast | typical 2.2652<br>slow 1.2822<br>fast 3.2189<br>slow_hot 1.3306 | signoff run, sim | schematic, sampling_core extracted | met |
-| differential loop phase margin, worst of the reset and amplify configurations (`loop_stability`) | at least 60 deg | 68.043 deg at fast | typical 68.349<br>slow 68.332<br>fast 68.043<br>slow_hot 69.095 | signoff run, stability | schematic, sampling_core extracted | met |
-| start-up of the self-biased bias block from a supply ramp, VDD at its corner value to every bias line within 1% of its settled value (`startup`) | at most 2 us | 0.35149 us at slow_hot | typical 0.31381<br>slow 0.32524<br>fast 0.30167<br>slow_hot 0.35149 | signoff run, startup | schematic | met |
-| common-mode loop phase margin, worst of the reset and amplify configurations (`cm_stability`) | at least 45 deg | 80.374 deg at fast | typical 80.507<br>slow 80.728<br>fast 80.374<br>slow_hot 80.854 | signoff run, stability | schematic, sampling_core extracted | met |
-| model gain against the transistors at the same corner (`model_agreement`) | at least -0.5, at most 0.5 % | 0.015102 % at fast | typical -0.0024813<br>slow -0.013468<br>fast 0.015102<br>slow_hot 0.010023 | signoff run, model | model | met |
-| model gain against the transistors at the same corner, from model_agreement.csv (`make model-records`) | at least -0.5, at most 0.5 % | +0.015 % at fast |  | make model-records | model | record, outside signoff |
-| deviation from a fitted line over a 0.6 V differential output (`linearity`) | at most 2 mV | 0.020055 mV at slow | slow 0.020055 | signoff run, model | model | met, stretch row |
-| deviation from a fitted line over a 0.6 V differential output, from model_transfer_slow.csv (`make model-records`) | at most 2 mV | 0.020 mV at slow |  | make model-records | model | record, outside signoff |
-| input-referred noise, an estimate from .noise (`noise`) | at most 350 uV rms | 277.32 uV rms at fast | typical 246.1<br>slow 219.97<br>fast 277.32<br>slow_hot 261.31 | signoff run, noise | schematic, sampling_core extracted | met, stretch row |
+| settling to 0.1% of a 0.6 V differential output step (`settling`) | at most 200 ns | 153.47 ns at slow_hot | typical 123.27<br>slow 119.24<br>fast 130.14<br>slow_hot 153.47 | signoff run, sim | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| wake from power-down to gain within 0.1% of its settled value (`wake`) | at most 2 us | 1.4914 us at slow | typical 1.4912<br>slow 1.4914<br>fast 1.4911<br>slow_hot 1.4914 | signoff run, wake | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| first test-mode step on the test bus against test voltage times Ct/Cf (`test_step_low`) | at least -3, at most 3 % | -0.18999 % at fast | typical -0.18224<br>slow -0.17721<br>fast -0.18999<br>slow_hot -0.12692 | signoff run, testmode | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| second test-mode step on the test bus against test voltage times Ct/Cf (`test_step_high`) | at least -3, at most 3 % | -0.20895 % at fast | typical -0.19682<br>slow -0.18921<br>fast -0.20895<br>slow_hot -0.17084 | signoff run, testmode | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| power-down supply current over both rails, bench reference excluded (`sleep_current`) | at most 2 uA | 1.4668 uA at fast | fast 1.4668 | signoff run, sleep | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| active power over both rails (`active_power`) | at most 0.6 mW | 0.48396 mW at typical | typical 0.48396 | signoff run, power | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| worst single-ended held output against 0.6 V plus or minus (reset minus signal), whole stage (`function_typical`) | at most 30 mV | 1.3082 mV at typical | typical 1.3082 | signoff run, sim | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| worst single-ended held output against 0.6 V plus or minus (reset minus signal), whole stage (`function`) | at most 30 mV | 2.5493 mV at fast | typical 1.3082<br>slow 0.74784<br>fast 2.5493<br>slow_hot 0.93387 | signoff run, sim | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| differential loop phase margin, worst of the reset and amplify configurations (`loop_stability`) | at least 60 deg | 65.405 deg at fast | typical 65.85<br>slow 66.037<br>fast 65.405<br>slow_hot 66.837 | signoff run, stability | schematic, sampling_core and amplifier extracted | met |
+| start-up of the self-biased bias block from a supply ramp, VDD at its corner value to every bias line within 1% of its settled value (`startup`) | at most 2 us | 0.36803 us at slow_hot | typical 0.32916<br>slow 0.34006<br>fast 0.31419<br>slow_hot 0.36803 | signoff run, startup | schematic, amplifier and level_shifter extracted | met |
+| common-mode loop phase margin, worst of the reset and amplify configurations (`cm_stability`) | at least 45 deg | 80.355 deg at typical | typical 80.355<br>slow 80.458<br>fast 80.359<br>slow_hot 80.54 | signoff run, stability | schematic, sampling_core and amplifier extracted | met |
+| model gain against the transistors at the same corner (`model_agreement`) | at least -0.5, at most 0.5 % | -0.014703 % at slow | typical -0.01014<br>slow -0.014703<br>fast -0.0016907<br>slow_hot -0.00099262 | signoff run, model | model | met |
+| model gain against the transistors at the same corner, from model_agreement.csv (`make model-records`) | at least -0.5, at most 0.5 % | -0.015 % at slow |  | make model-records | model | record, outside signoff |
+| deviation from a fitted line over a 0.6 V differential output (`linearity`) | at most 2 mV | 0.020956 mV at slow | slow 0.020956 | signoff run, model | model | met, stretch row |
+| deviation from a fitted line over a 0.6 V differential output, from model_transfer_slow.csv (`make model-records`) | at most 2 mV | 0.021 mV at slow |  | make model-records | model | record, outside signoff |
+| input-referred noise, an estimate from .noise (`noise`) | at most 350 uV rms | 280.03 uV rms at fast | typical 248.41<br>slow 221.9<br>fast 280.03<br>slow_hot 263.52 | signoff run, noise | schematic, sampling_core and amplifier extracted | met, stretch row |
 | self-checking sequencer bench against its model (`sequencer_bench`) | at most 0 | 0 at typical | typical 0 | signoff run, sequencer | RTL and synthesised kit gates, in Icarus | met |
 | outputs left unknown after reset (`sequencer_reset`) | at most 0 | 0 at typical | typical 0 | signoff run, sequencer | RTL and synthesised kit gates, in Icarus | met |
 | violations after routing in the stock OpenROAD flow (`flow_violations`) | at most 0 | 0 at typical | typical 0 | signoff run, flow | routed block, in OpenROAD, and its netlist in Icarus | met |
-| worst setup slack at the slow and fast corners with a 5% derate (`setup_slack`) | at least 0 ns | 37.929 ns at typical | typical 37.929 | signoff run, flow | routed block, in OpenROAD, and its netlist in Icarus | met |
-| worst hold slack at the slow and fast corners with a 5% derate (`hold_slack`) | at least 0 ns | 0.1858 ns at typical | typical 0.1858 | signoff run, flow | routed block, in OpenROAD, and its netlist in Icarus | met |
-| highest OUTP or OUTN while VDD and VDDL come up in either order, until the sequencer's reset is released (`poweron_output`) | at most 1.32 V | 0.6782 V at slow | typical 0.61124<br>slow 0.6782<br>fast 0.60019<br>slow_hot 0.60019 | signoff run, poweron | schematic, sampling_core extracted | met |
-| largest current drawn from VT1 or VT2 through power-on, wake and one row; a short through the test switches draws about 100 uA (`poweron_test_current`) | at most 1 uA | 0.20388 uA at slow | typical 0.089001<br>slow 0.20388<br>fast 0.046454<br>slow_hot 0.060087 | signoff run, poweron | schematic, sampling_core extracted | met |
-| first row after power-on in either order, worst single-ended held output against 0.6 V plus or minus (reset minus signal) (`poweron_first_row`) | at most 30 mV | 3.435 mV at fast | typical 1.7311<br>slow 0.31851<br>fast 3.435<br>slow_hot 0.25162 | signoff run, poweron | schematic, sampling_core extracted | met |
-| VDDL, rising, at which the detector releases the safe state (`vddl_release`) | at least 0.85, at most 1 V | 0.88342 V at slow_hot | typical 0.92712<br>slow 0.94124<br>fast 0.93248<br>slow_hot 0.88342 | signoff run, vddl_detector | schematic | met |
-| VDDL, falling, below which the detector forces the safe state again (`vddl_assert`) | at least 0.7 V | 0.8158 V at slow_hot | typical 0.86942<br>slow 0.88966<br>fast 0.86507<br>slow_hot 0.8158 | signoff run, vddl_detector | schematic | met |
-| shifter outputs outside the safe state at VDDL 0.7 V, rising and falling, with their inputs against it, or not following their inputs once released (`vddl_safe_state`) | at most 0 | 0 at typical | typical 0<br>slow 0<br>fast 0<br>slow_hot 0 | signoff run, vddl_detector | schematic | met |
-| detector current over both rails with VDDL at its corner value (`vddl_detector_current`) | at most 0.2 uA | 0.10152 uA at fast | fast 0.10152 | signoff run, vddl_detector | schematic | met |
-| time by which AZ_B rises through each level from 0.9 V to 1.8 V after AZ has fallen through it, at the AZ load (`dummy_timing`) | at least 0 ns | 0.0773 ns at fast | typical 0.1158<br>slow 0.1735<br>fast 0.0773<br>slow_hot 0.1972 | signoff run, level_shifter | schematic | met |
-| a shifter with VDDL at 0.87 V, the lowest release level, flips both ways (`shifter_at_release`) | at least 1 | 1 at typical | typical 1<br>slow 1<br>fast 1<br>slow_hot 1 | signoff run, level_shifter | schematic | met |
-| differential open-loop gain at 1 kHz with one output at its lowest level, 0.28 V, and the other at 0.92 V (`open_loop_gain`) | at least 66 dB | 61.875 dB at slow_hot | typical 66.624<br>slow 68.656<br>fast 62.41<br>slow_hot 61.875 | signoff run, stability | schematic, sampling_core extracted | missed |
-| worst held output common mode against 0.6 V over the sim rows (`output_common_mode`) | at most 5 mV | 3.2175 mV at fast | typical 2.047<br>slow 1.2792<br>fast 3.2175<br>slow_hot 1.2699 | signoff run, sim | schematic, sampling_core extracted | met |
+| worst setup slack at the slow and fast corners with a 5% derate (`setup_slack`) | at least 0 ns | 37.065 ns at typical | typical 37.065 | signoff run, flow | routed block, in OpenROAD, and its netlist in Icarus | met |
+| worst hold slack at the slow and fast corners with a 5% derate (`hold_slack`) | at least 0 ns | 0.1776 ns at typical | typical 0.1776 | signoff run, flow | routed block, in OpenROAD, and its netlist in Icarus | met |
+| highest OUTP or OUTN while VDD and VDDL come up in either order, until the sequencer's reset is released (`poweron_output`) | at most 1.32 V | 0.66765 V at slow | typical 0.60724<br>slow 0.66765<br>fast 0.60022<br>slow_hot 0.6002 | signoff run, poweron | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| largest current drawn from VT1 or VT2 through power-on, wake and one row; a short through the test switches draws about 100 uA (`poweron_test_current`) | at most 1 uA | 0.2381 uA at slow | typical 0.10923<br>slow 0.2381<br>fast 0.044088<br>slow_hot 0.04848 | signoff run, poweron | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| first row after power-on in either order, worst single-ended held output against 0.6 V plus or minus (reset minus signal) (`poweron_first_row`) | at most 30 mV | 5.0617 mV at fast | typical 4.0778<br>slow 3.7375<br>fast 5.0617<br>slow_hot 4.8767 | signoff run, poweron | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| VDDL, rising, at which the detector releases the safe state (`vddl_release`) | at least 0.85, at most 1 V | 0.88342 V at slow_hot | typical 0.92713<br>slow 0.94124<br>fast 0.93248<br>slow_hot 0.88342 | signoff run, vddl_detector | schematic, level_shifter extracted | met |
+| VDDL, falling, below which the detector forces the safe state again (`vddl_assert`) | at least 0.7 V | 0.8158 V at slow_hot | typical 0.86942<br>slow 0.88966<br>fast 0.86507<br>slow_hot 0.8158 | signoff run, vddl_detector | schematic, level_shifter extracted | met |
+| shifter outputs outside the safe state at VDDL 0.7 V, rising and falling, with their inputs against it, or not following their inputs once released (`vddl_safe_state`) | at most 0 | 0 at typical | typical 0<br>slow 0<br>fast 0<br>slow_hot 0 | signoff run, vddl_detector | schematic, level_shifter extracted | met |
+| detector current over both rails with VDDL at its corner value (`vddl_detector_current`) | at most 0.2 uA | 0.10152 uA at fast | fast 0.10152 | signoff run, vddl_detector | schematic, level_shifter extracted | met |
+| time by which AZ_B rises through each level from 0.9 V to 1.8 V after AZ has fallen through it, at the AZ load (`dummy_timing`) | at least 0 ns | 0.0741 ns at fast | typical 0.1111<br>slow 0.1667<br>fast 0.0741<br>slow_hot 0.1899 | signoff run, level_shifter | schematic, level_shifter extracted | met |
+| a shifter with VDDL at 0.87 V, the lowest release level, flips both ways (`shifter_at_release`) | at least 1 | 1 at typical | typical 1<br>slow 1<br>fast 1<br>slow_hot 1 | signoff run, level_shifter | schematic, level_shifter extracted | met |
+| differential open-loop gain at 1 kHz with one output at its lowest level, 0.28 V, and the other at 0.92 V (`open_loop_gain`) | at least 66 dB | 62.218 dB at slow_hot | typical 66.63<br>slow 68.654<br>fast 62.674<br>slow_hot 62.218 | signoff run, stability | schematic, sampling_core and amplifier extracted | missed |
+| worst held output common mode against 0.6 V over the sim rows (`output_common_mode`) | at most 5 mV | 1.8275 mV at fast | typical 0.89336<br>slow 0.60517<br>fast 1.8275<br>slow_hot 0.83963 | signoff run, sim | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| highest OUTP or OUTN through eight rows whose column falls towards 0 V, because the outputs drive the 1.2 V column ADC (`overrange_output`) | at most 1.32 V | 1.3359 V at fast | typical 1.3118<br>slow 1.2826<br>fast 1.3359<br>slow_hot 1.3026 | signoff run, overrange | schematic, sampling_core, amplifier and level_shifter extracted | missed |
+| zero row right after the band, held difference against 2 x its input difference (`overrange_zero_row_difference`) | at most 1 mV | 0.16859 mV at slow_hot | typical 0.064246<br>slow 0.040338<br>fast 0.066114<br>slow_hot 0.16859 | signoff run, overrange | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| zero row right after the band, held common mode against 0.6 V (`overrange_zero_row_common_mode`) | at most 5 mV | 2.2491 mV at slow_hot | typical 1.6776<br>slow 0.9775<br>fast 1.2719<br>slow_hot 2.2491 | signoff run, overrange | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| rows after the band, worst single-ended held output against 0.6 V plus or minus (reset minus signal) (`overrange_recovery`) | at most 30 mV | 2.3334 mV at slow_hot | typical 1.7098<br>slow 0.99767<br>fast 1.305<br>slow_hot 2.3334 | signoff run, overrange | schematic, sampling_core, amplifier and level_shifter extracted | met |
 
-Note that the signoff table words every measured row as met or missed "on the schematic", also where the bench simulated sampling_core's extracted netlist inside the stage. The Netlist column gives what was simulated, read from the cell netlist of each bench run. "schematic, sampling_core extracted" means the leaves on their schematics with the estimated wire loads between them and the drawn core as extracted by Magic. No row is judged on a fully extracted stage.
+Note that the signoff table words every measured row as met or missed "on the schematic", also where the bench simulated extracted leaves inside the stage. The Netlist column gives what was simulated, read from the cell netlist of each bench run. "schematic, sampling_core, amplifier and level_shifter extracted" means the drawn leaves as extracted by Magic (the amplifier with its parallel fingers merged), the other leaves on their schematics, and the estimated wire loads of the routes between leaves. bias, test_network and vddl_detector are not drawn yet, so no row is judged on a fully extracted stage.
 
 The pedestal row of the signoff run takes 30 mismatch samples. The row under it is the 200-sample fixed-seed run of `make mc`, which is run outside CI and recorded in pedestal_mc.csv (doc/records/pedestal_mc.csv, written by `make mc`).
 Its samples range from -1.63 to +2.19 mV, and the column's own step from -0.16 to +0.14 mV.
@@ -178,8 +185,20 @@ These rows are open in the signoff pending list. Each is still run and printed, 
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| differential open-loop gain at 1 kHz with one output at its lowest level, 0.28 V, and the other at 0.92 V (`open_loop_gain`) | at least 66 dB | 61.875 dB at slow_hot | 61.9 dB at slow_hot and 62.4 dB at fast against 66 dB with one output at 0.28 V, and 62.1 to 62.4 dB at the three crossings at 85 C; the plain NMOS cascodes and sinks share 9 UT there, three attempts are recorded in the design notes, and gain-boosting them is not done |
+| differential open-loop gain at 1 kHz with one output at its lowest level, 0.28 V, and the other at 0.92 V (`open_loop_gain`) | at least 66 dB | 62.218 dB at slow_hot | 62.2 dB at slow_hot and 62.7 dB at fast against 66 dB with one output at 0.28 V, amplifier extracted; the plain NMOS cascodes and sinks share 9 UT at 85 C, three attempts are recorded under out_of_reach and in the design notes, and gain-boosting them is not done |
+| highest OUTP or OUTN through eight rows whose column falls towards 0 V, because the outputs drive the 1.2 V column ADC (`overrange_output`) | at most 1.32 V | 1.3359 V at fast | 1.336 V at fast against 1.32 V with the amplifier extracted (1.310 V on its schematic); three attempts (CMR1 in reset, CMR1 with AZ, three CMG units a side) are recorded in the design notes, and a fourth CMG unit or a column clamp is not done |
 
+These planted faults are listed as misses, not caught in the signoff run:
+
+| Fault | Reason |
+|---|---|
+| `wide_cascode` | the slip is a schematic patch of the amplifier, which every stage bench now simulates from its drawn layout, so signoff refuses the patched schematic against the unchanged extraction; the amplifier layout slip amplifier_sink_on_foldn in signoff/amplifier.toml is caught by LVS, and a circuit fault on a leaf that is still a schematic is not built yet |
+
+These items of the project are listed as open:
+
+| Item | Reason |
+|---|---|
+| `vddl_detector_crossings` | the vddl_detector bench stops with timestep too small on the detector bias node at four of the six crossings (fast_cold_high, typical_cold, typical_hot, fast_wcs) with the drawn shifters; not mended, recorded in doc/crossings.rst |
 
 ## Model
 
@@ -227,55 +246,55 @@ The parameters are fitted at each corner (doc/records/model_parameters.csv, writ
 | cf | fF | 502.92 | 552.45 | 552.66 | 453.41 |
 | ct | fF | 502.77 | 552.29 | 552.5 | 453.25 |
 | core_parasitic | fF | 28.119 | 28.122 | 28.143 | 28.112 |
-| input_capacitance | fF | 772.53 | 765.73 | 737.79 | 782.38 |
-| beta | V/V | 0.17894 | 0.18403 | 0.18577 | 0.17291 |
-| loop_gain_1khz | V/V | 513.48 | 532.11 | 544.02 | 480.35 |
-| unity_gain_frequency | MHz | 11.942 | 13.922 | 9.7223 | 11.122 |
-| phase_margin | deg | 84.871 | 93.863 | 87.71 | 83.1 |
-| transconductance | uS | 274.58 | 305.82 | 233.24 | 241.21 |
-| slew_current | uA | 8.0983 | 8.1037 | 8.0644 | 8.0904 |
-| offset | mV | 8.1046e-12 | -1.4444e-10 | 1.058e-10 | 1.149e-09 |
-| charge_inp | aC | -19.376 | -13.426 | 14.998 | -13.627 |
-| charge_inn | aC | 7.9547 | 10.294 | 29.102 | 14.18 |
-| open_loop_gain_0mv | dB | 72.094 | 71.967 | 71.976 | 72.025 |
-| feedback_capacitance_0mv | fF | 0.28522 | 0.2852 | 0.2716 | 0.29159 |
-| open_loop_gain_100mv | dB | 72.057 | 71.936 | 71.915 | 71.966 |
-| feedback_capacitance_100mv | fF | 0.28634 | 0.28609 | 0.27341 | 0.29343 |
-| open_loop_gain_200mv | dB | 71.936 | 71.84 | 71.711 | 71.771 |
-| feedback_capacitance_200mv | fF | 0.29004 | 0.28897 | 0.27959 | 0.2997 |
-| open_loop_gain_300mv | dB | 71.695 | 71.657 | 71.282 | 71.362 |
-| feedback_capacitance_300mv | fF | 0.29758 | 0.29451 | 0.2931 | 0.31334 |
-| open_loop_gain_400mv | dB | 71.243 | 71.341 | 70.411 | 70.536 |
-| feedback_capacitance_400mv | fF | 0.3124 | 0.30442 | 0.32267 | 0.34303 |
-| open_loop_gain_500mv | dB | 70.327 | 70.766 | 68.528 | 68.762 |
-| feedback_capacitance_500mv | fF | 0.34498 | 0.32353 | 0.39733 | 0.4171 |
-| open_loop_gain_550mv | dB | 69.499 | 70.284 | 66.82 | 67.156 |
-| feedback_capacitance_550mv | fF | 0.37758 | 0.34064 | 0.4799 | 0.4982 |
-| open_loop_gain_600mv | dB | 68.189 | 69.547 | 64.257 | 64.733 |
-| feedback_capacitance_600mv | fF | 0.4358 | 0.36878 | 0.63709 | 0.65131 |
-| open_loop_gain_650mv | dB | 66.063 | 68.345 | 60.551 | 61.198 |
-| feedback_capacitance_650mv | fF | 0.55032 | 0.42012 | 0.95837 | 0.96212 |
-| hold_output_0 | mV | 0 | 0 | 3.4127 | 0 |
-| hold_step_0 | mV | -0.0052 | -0.0034 | 0.0025 | -0.0093 |
+| input_capacitance | fF | 644.57 | 643.56 | 619.39 | 647.61 |
+| beta | V/V | 0.18742 | 0.19179 | 0.19343 | 0.18221 |
+| loop_gain_1khz | V/V | 616.19 | 628.95 | 639.99 | 586.28 |
+| unity_gain_frequency | MHz | 12.254 | 14.332 | 9.9258 | 11.507 |
+| phase_margin | deg | 83.616 | 92.529 | 86.528 | 81.68 |
+| transconductance | uS | 274.61 | 305.86 | 233.27 | 241.24 |
+| slew_current | uA | 8.0944 | 8.0991 | 8.0611 | 8.0873 |
+| offset | mV | 2.2204e-12 | 4.3299e-11 | 2.2579e-09 | -1.2312e-10 |
+| charge_inp | aC | -18.764 | -12.307 | 15.67 | -13.995 |
+| charge_inn | aC | 8.3626 | 11.189 | 29.55 | 13.996 |
+| open_loop_gain_0mv | dB | 72.095 | 71.968 | 71.976 | 72.026 |
+| feedback_capacitance_0mv | fF | 0.15352 | 0.156 | 0.1488 | 0.15443 |
+| open_loop_gain_100mv | dB | 72.058 | 71.938 | 71.916 | 71.967 |
+| feedback_capacitance_100mv | fF | 0.15413 | 0.15649 | 0.1498 | 0.15541 |
+| open_loop_gain_200mv | dB | 71.937 | 71.841 | 71.712 | 71.772 |
+| feedback_capacitance_200mv | fF | 0.15613 | 0.15807 | 0.15319 | 0.15873 |
+| open_loop_gain_300mv | dB | 71.696 | 71.658 | 71.283 | 71.362 |
+| feedback_capacitance_300mv | fF | 0.16019 | 0.1611 | 0.16059 | 0.16596 |
+| open_loop_gain_400mv | dB | 71.243 | 71.342 | 70.411 | 70.537 |
+| feedback_capacitance_400mv | fF | 0.16817 | 0.16653 | 0.17681 | 0.18169 |
+| open_loop_gain_500mv | dB | 70.328 | 70.767 | 68.528 | 68.763 |
+| feedback_capacitance_500mv | fF | 0.18572 | 0.17699 | 0.21773 | 0.22095 |
+| open_loop_gain_550mv | dB | 69.5 | 70.285 | 66.821 | 67.157 |
+| feedback_capacitance_550mv | fF | 0.20327 | 0.18635 | 0.263 | 0.26392 |
+| open_loop_gain_600mv | dB | 68.189 | 69.548 | 64.258 | 64.734 |
+| feedback_capacitance_600mv | fF | 0.23463 | 0.20175 | 0.34918 | 0.34507 |
+| open_loop_gain_650mv | dB | 66.064 | 68.346 | 60.552 | 61.199 |
+| feedback_capacitance_650mv | fF | 0.29631 | 0.22986 | 0.52533 | 0.50979 |
+| hold_output_0 | mV | 0 | 0 | 0 | 0 |
+| hold_step_0 | mV | -0.0039 | -0.0027 | -0.0043 | -0.0065 |
 | hold_output_1 | mV | 149.95 | 149.95 | 149.95 | 149.95 |
-| hold_step_1 | mV | 0.538 | 0.2678 | 0.3413 | 0.7444 |
-| hold_output_2 | mV | 299.89 | 299.89 | 299.89 | 301.6 |
-| hold_step_2 | mV | 1.0097 | 0.5624 | 0.6755 | 1.4677 |
+| hold_step_1 | mV | 0.5491 | 0.2771 | 0.3512 | 0.756 |
+| hold_output_2 | mV | 299.89 | 299.89 | 299.89 | 299.89 |
+| hold_step_2 | mV | 1.0287 | 0.5799 | 0.6928 | 1.4791 |
 | hold_output_3 | mV | 449.84 | 449.84 | 449.83 | 449.83 |
-| hold_step_3 | mV | 1.436 | 0.8912 | 1.0053 | 2.0993 |
+| hold_step_3 | mV | 1.4608 | 0.9162 | 1.0282 | 2.1231 |
 | hold_output_4 | mV | 599.78 | 599.78 | 599.75 | 599.71 |
-| hold_step_4 | mV | 1.8601 | 1.2379 | 1.344 | 2.6632 |
+| hold_step_4 | mV | 1.8888 | 1.2686 | 1.3706 | 2.6891 |
 
 ### Agreement with the transistors
 
-The model's gain is compared with the transistors at each corner (doc/records/model_agreement.csv, written by `make model-records`). The specification allows 0.5%, and the largest error is +0.015% at fast.
+The model's gain is compared with the transistors at each corner (doc/records/model_agreement.csv, written by `make model-records`). The specification allows 0.5%, and the largest error is -0.015% at slow.
 
 | Corner | Model gain | Transistor gain | Error (%) |
 |---|---|---|---|
-| typical | 2.0008 | 2.0009 | -0.003 |
-| slow | 2.0002 | 2.0004 | -0.013 |
-| slow_hot | 1.999 | 1.9988 | +0.010 |
-| fast | 2.002 | 2.0017 | +0.015 |
+| typical | 2.0017 | 2.0019 | -0.010 |
+| slow | 2.0009 | 2.0012 | -0.015 |
+| slow_hot | 1.9999 | 1.9999 | -0.001 |
+| fast | 2.0032 | 2.0032 | -0.002 |
 
 ## Curves
 
@@ -283,7 +302,7 @@ The model's gain is compared with the transistors at each corner (doc/records/mo
 
 ![Settling of a full-scale row](datasheet/settling.png)
 
-The differential output of the stretched full-scale row of the sim bench at every corner of the signoff run (schematic, sampling_core extracted). The lower plot shows the error against the held value and the ±0.1% band of a 0.6 V step. Measured from TX to the last exit of the band: typical 128.1 ns, slow 123.1 ns, fast 135.4 ns, slow_hot 159.5 ns. The dashed line is the specification's 200 ns.
+The differential output of the stretched full-scale row of the sim bench at every corner of the signoff run (schematic, sampling_core, amplifier and level_shifter extracted). The lower plot shows the error against the held value and the ±0.1% band of a 0.6 V step. Measured from TX to the last exit of the band: typical 123.3 ns, slow 119.2 ns, fast 130.1 ns, slow_hot 153.5 ns. The dashed line is the specification's 200 ns.
 
 ### Pedestal over mismatch
 
@@ -295,7 +314,7 @@ The pedestal of every sample of `make mc` (doc/records/pedestal_mc.csv, written 
 
 ![Transfer curve at the slow corner](datasheet/transfer_slow.png)
 
-The model's transfer over a 0.6 V differential output at the slow corner and its deviation from a fitted line (doc/records/model_transfer_slow.csv, written by `make model-records`). The largest deviation is 0.020 mV, against the specification's 2 mV stretch row.
+The model's transfer over a 0.6 V differential output at the slow corner and its deviation from a fitted line (doc/records/model_transfer_slow.csv, written by `make model-records`). The largest deviation is 0.021 mV, against the specification's 2 mV stretch row.
 
 ### Gain against temperature
 
@@ -309,8 +328,20 @@ The model's closed-loop gain from -20 to 85 C (doc/records/model_gain_temperatur
 
 The model's settling time to 0.1% against the differential output step (doc/records/model_settling.csv, written by `make model-records`). The dashed line is the specification's 200 ns.
 
-### Drawn core
+### Drawn sampling_core
 
-![Drawn core](sampling_core.png)
+![Drawn sampling_core](sampling_core.png)
 
 sampling_core as drawn, from `make layout-png`. The 16 cap_cmim units stand in a 4 × 4 common-centroid array inside a ring of dummies, with the AZ switches and their dummies in one guard ring below them.
+
+### Drawn amplifier
+
+![Drawn amplifier](amplifier.png)
+
+amplifier as drawn, from `make layout-png`. The CMFB switches and capacitors sit at the bottom, mirrored about the centre line, with the output stage, the 4 × 6 sink array, the input pair in a two-row common centroid and the tail above them.
+
+### Drawn level_shifter
+
+![Drawn level_shifter](level_shifter.png)
+
+level_shifter as drawn, from `make layout-png`. The cross-coupled pair and the output gates are mirrored about the centre line, with the 1.2 V input inverter in its own well below.
