@@ -376,6 +376,18 @@ foreach {side net cap} {-1 OUTN C2 1 OUTP C1} {
     pin $net m4 $x [expr {$out_y + 1.0}]
 }
 
+# name the next unit of a plan: schematic name and letter, or a numbered dummy
+proc unit_name {counts names dummy kind} {
+    upvar $counts number
+    if {$kind eq "d"} {
+        set name $dummy[dict get $number d]
+    } else {
+        set name [dict get $names $kind][lindex $::letters [dict get $number $kind]]
+    }
+    dict incr number $kind
+    return $name
+}
+
 # place the sink rows with their lines and end dummies
 set sink_columns [llength [lindex $sink_plan 0]]
 set sink_rows [llength $sink_plan]
@@ -392,12 +404,7 @@ for {set j 0} {$j < $sink_rows} {incr j} {
     for {set i 0} {$i < $sink_columns} {incr i} {
         set kind [lindex $row $i]
         set x [expr {($i - $sink_half) * $sink_pitch}]
-        if {$kind eq "d"} {
-            set name DS[dict get $number d]
-        } else {
-            set name [dict get $names $kind][lindex $letters [dict get $number $kind]]
-        }
-        dict incr number $kind
+        set name [unit_name number $names DS $kind]
         mos $name $sink_unit $x $y 5 2 6.4
         tap $name S 0.0
         switch $kind {
@@ -467,12 +474,7 @@ for {set j 0} {$j < $pair_rows} {incr j} {
     for {set i 0} {$i < $pair_columns} {incr i} {
         set kind [lindex $row $i]
         set x [expr {($i - $pair_half) * $pair_pitch}]
-        if {$kind eq "d"} {
-            set name DP[dict get $number d]
-        } else {
-            set name [dict get $names $kind][lindex $letters [dict get $number $kind]]
-        }
-        dict incr number $kind
+        set name [unit_name number $names DP $kind]
         mos $name $pair_unit $x $y 8 0.8 9.375
         tap $name S 0.45
         tap $name S -0.45
