@@ -61,9 +61,16 @@ sim: netlist rtl $(STAGE_LAYOUT)
 	@echo "$(CORNER) $(TEMP)" > build/sim_corner
 	signoff sim $(CONFIG) sim --corner $(CORNER) $(AT)
 
+# pedestal mismatch record, doc/records/pedestal_mc.csv at typical and pedestal_mc_CORNER.csv
+# elsewhere (make mc CORNER=fast SAMPLES=30)
+MC_RECORD = doc/records/pedestal_mc$(if $(filter-out typical,$(CORNER)),_$(CORNER)).csv
+UNDRAWN = $(filter-out $(DRAWN),$(LEAVES))
+MC_NETLISTS = $(if $(UNDRAWN),$(DRAWN) extracted and $(UNDRAWN) on their schematics,every analog leaf extracted)
+
 mc: netlist rtl $(STAGE_LAYOUT)
-	signoff sim $(CONFIG) pedestal --corner typical --samples $(SAMPLES) -j $(JOBS) --out build/signoff/mc
-	python3 -m measure.mc_record build/signoff/mc doc/records/pedestal_mc.csv --samples $(SAMPLES)
+	signoff sim $(CONFIG) pedestal --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out build/signoff/mc_$(CORNER)
+	python3 -m measure.mc_record build/signoff/mc_$(CORNER) $(MC_RECORD) --samples $(SAMPLES) \
+	  --corner $(CORNER) --netlists "$(MC_NETLISTS)"
 
 # kit pair mismatch for sizing matched devices
 pairs:

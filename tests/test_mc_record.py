@@ -28,6 +28,17 @@ def test_record_reads_every_sample_in_order(tmp_path):
     assert "|mean| + 3 sigma 6." in output.read_text()
 
 
+def test_record_names_its_corner_and_netlists(tmp_path):
+    run = make_run(tmp_path / "run", {1: "pedestal_mv = 1\ncolumn_step_mv = 0\n",
+                                      2: "pedestal_mv = 3\ncolumn_step_mv = 0\n"})
+    output = tmp_path / "record.csv"
+    assert mc_record.main([str(run), str(output), "--samples", "2", "--corner", "slow_hot",
+                           "--netlists", "every analog leaf extracted"]) == 0
+    header = output.read_text().splitlines()[1]
+    assert header.startswith("# at slow_hot, 2 samples (seeds 1 to 2), every analog leaf extracted")
+    assert "mean +2.000 mV, sigma 1.414 mV" in output.read_text()
+
+
 def test_record_fails_on_a_missing_sample(tmp_path):
     run = make_run(tmp_path / "run", {1: "pedestal_mv = 1\ncolumn_step_mv = 0\n", 3: None})
     assert mc_record.main([str(run), str(tmp_path / "r.csv"), "--samples", "3"]) == 1
