@@ -281,7 +281,7 @@ strap_row $load_row $load_y 1.0 -1.0
 set trunk_x [dict create \
     NBN [strip [lindex $lower_row 0] 1] VBPC [strip M7 2] VBNC [strip M11 2] \
     NBPC [strip M8 [expr {$cascode_fingers - 1}]] VBN [lindex $::device(M15a) 0] VBP [strip M4 2] \
-    NBP [strip M6 $mirror_fingers] IREF [strip M1 0] NREF [strip M1 1] VCMB [strip M19 2] \
+    NBP [strip M5 [expr {$cascode_fingers - 1}]] IREF [strip M1 0] NREF [strip M1 1] VCMB [strip M19 2] \
     NCM [strip M20 [expr {$cascode_fingers - 1}]] VDD [expr {[strip M21 $load_fingers] + 3.15}]]
 set pring_right [expr {max([strip [lindex $source_row end] $source_fingers] + 0.77, [strip M23 1] + 0.77) + 1.75}]
 set nring_x [expr {[dict get $trunk_x VDD] + 3.2}]
@@ -319,6 +319,7 @@ line VBNC $vbnc_bus [dict get $trunk_x VBNC] $sx
 
 # stretch the jogs to their trunks
 reach NBPC [expr {$mirror_y + 1.0}] [dict get $trunk_x NBPC]
+reach NBP [expr {$mirror_y + 1.0}] [dict get $trunk_x NBP]
 reach NREF [expr {$mirror_y + 2.0}] [dict get $trunk_x NREF]
 reach IREF $iref_line [dict get $trunk_x IREF]
 reach VDD [expr {$source_y + 0.5}] $pring_left
