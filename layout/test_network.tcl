@@ -5,6 +5,8 @@
 # with a dummy at each end, so the three Ct switches see the same neighbours.
 set finger_pitch 0.83
 set gap 1.5
+set bus_width 10.0
+# an even count keeps the two halves of the bus row mirror images
 set bus_fingers 2
 set bus_y 0.0
 set ct_pitch 2.5
@@ -42,6 +44,7 @@ proc via {k x y} {
     rect via$k [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# vertical and horizontal wires of width 0.2 um
 proc vwire {layer x y0 y1} { rect $layer [expr {$x - 0.1}] [expr {min($y0, $y1)}] [expr {$x + 0.1}] [expr {max($y0, $y1)}] }
 proc hwire {layer y x0 x1} { rect $layer [expr {min($x0, $x1)}] [expr {$y - 0.1}] [expr {max($x0, $x1)}] [expr {$y + 0.1}] }
 
@@ -61,8 +64,8 @@ proc place {cell name x y {flip 0} {contact both}} {
 # x of source or drain strip k of a device of nf fingers centred on x
 proc strip {x nf k} { expr {$x + ($k - $nf / 2.0) * $::finger_pitch} }
 
-# Metal2 from a strip or gate pad to a Metal3 line, with the via on that line only;
-# the wire runs on to end, so that every wire of a row has the same length
+# Run Metal2 from a strip or gate pad to a Metal3 line and via it there. The wire may run
+# on past the line to end, so that every wire of a row has the same length.
 proc drop {x from line {end ""}} {
     if {$end eq ""} { set end $line }
     set stop [expr {$end + ($end > $from ? 0.15 : -0.15)}]
@@ -74,8 +77,8 @@ proc drop {x from line {end ""}} {
 cellname create test_network
 load test_network
 set ct_switch [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 0.45 nf 1 guard 0 topc 0 botc 1]
-set bus_width [expr {10.0 / $bus_fingers}]
-set bus_switch [magic::gencell_makecell sg13g2::sg13_hv_nmos w $bus_width l 0.45 nf $bus_fingers guard 0 topc 1 botc 0]
+set finger_width [expr {$bus_width / $bus_fingers}]
+set bus_switch [magic::gencell_makecell sg13g2::sg13_hv_nmos w $finger_width l 0.45 nf $bus_fingers guard 0 topc 1 botc 0]
 set precharge [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1 l 0.45 nf 1 guard 0 topc 1 botc 0]
 set col_switch [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 0.45 nf 1 guard 0 topc 1 botc 0]
 load test_network
@@ -130,7 +133,8 @@ foreach {side net} {-1 COL 1 VREF} {
 }
 
 # each half of the bus row, drawn the same for the left and the mirrored right
-set bus_gate [expr {$bus_y + $bus_width / 2.0 + 0.22}]
+set bus_gate [expr {$bus_y + $finger_width / 2.0 + 0.22}]
+set out_y [expr {$ring_bottom - 0.5}]
 foreach {side bus pre out wire} {-1 M5 M7 OUTN TBUSN 1 M4 M6 OUTP TBUSP} {
     set flip [expr {$side < 0}]
     set xb [expr {$side * $u_bus}]
@@ -140,7 +144,6 @@ foreach {side bus pre out wire} {-1 M5 M7 OUTN TBUSN 1 M4 M6 OUTP TBUSP} {
 
     # bus switch: the odd strips on the output down past the ring, where they join, the
     # even ones on the bus wire, and every finger's gate up to TBUS
-    set out_y [expr {$ring_bottom - 0.5}]
     for {set k 0} {$k <= $bus_fingers} {incr k} {
         set x [strip $xb $bus_fingers $k]
         if {$k % 2} {
