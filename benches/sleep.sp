@@ -1,6 +1,6 @@
 * firn-hold sleep bench
 .include benches/stage_fixture.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .include build/sequencer_gates.spice
 
 * clock running, reset into sleep, SLEEP held high
