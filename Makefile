@@ -106,6 +106,10 @@ layout-png: $(DRAWN:%=build/%.gds)
 MERGE_CONFIG = signoff/$*.toml
 MERGE_OPTIONS ?= --multiplier
 
+# Magic extracts each rhigh body as a node of its own, tied only by capacitors, and such
+# nodes stopped the detector bench with timestep too small, so they are dropped there.
+build/merged/vddl_detector.spice: MERGE_OPTIONS = --multiplier --drop-floating
+
 build/merged/%.spice: build/%.gds build/%.spice layout/merge_fingers.py
 	rm -f build/extracted/$*.spice
 	signoff extract -D merged= $(MERGE_CONFIG) $*

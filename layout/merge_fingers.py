@@ -264,15 +264,59 @@ def merged_line(group, multiplier=False):
     return " ".join(words) + "\n"
 
 
-def merge(path, multiplier=False):
+def element_nodes(item):
+    """Nodes of a body element, and whether it is a capacitor or a floating-node tie."""
+    if isinstance(item, Mos):
+        return item.nodes, None
+    fields = strip_inline_comment(item.text).split()
+    if not fields or fields[0].startswith(("*", ".")):
+        return [], None
+    letter = fields[0][0].lower()
+    if letter in "cr":
+        kind = "capacitor" if letter == "c" else "tie" if fields[0].lower().startswith("rfloat") else None
+        return fields[1:3], kind
+    positional = [field for field in fields[1:] if "=" not in field]
+    return positional[:-1] if letter == "x" else positional, None
+
+
+def floating(body, ports):
+    """Nodes that reach nothing but capacitors and signoff's 1e15 ohm ties to ground."""
+    touching = {}
+    for item in body:
+        nodes, kind = element_nodes(item)
+        for node in nodes:
+            touching.setdefault(node, []).append(kind)
+    return {node for node, kinds in touching.items()
+            if node not in ports and node != "0" and "capacitor" in kinds
+            and all(kind in ("capacitor", "tie") for kind in kinds)}
+
+
+def merge(path, multiplier=False, drop_floating=False):
     elements = read_elements(path)
     output = []
-    counts = {"in": 0, "out": 0, "capacitors": 0}
+    counts = {"in": 0, "out": 0, "capacitors": 0, "floating": 0, "dropped": 0}
     opened = None
     closed = False
     body = []
+    ports = []
 
     def write_body():
+        # Drop the nodes that connect only through capacitors, such as the bodies of
+        # poly resistors that Magic extracts apart from their terminals, with their
+        # capacitors and ties.
+        if drop_floating:
+            loose = floating(body, ports)
+            kept = []
+            for item in body:
+                nodes, kind = element_nodes(item)
+                if kind and loose & set(nodes):
+                    if kind == "capacitor":
+                        counts["dropped"] += 1
+                        counts["capacitors"] -= 1
+                    continue
+                kept.append(item)
+            counts["floating"] += len(loose)
+            body[:] = kept
         groups = {}
         for item in body:
             if isinstance(item, Mos):
@@ -302,6 +346,7 @@ def merge(path, multiplier=False):
             if len(stripped.split()) < 2:
                 raise NetlistError(path, element.number, ".subckt has no name")
             opened = stripped.split()[1]
+            ports = [field for field in stripped.split()[2:] if "=" not in field]
             output.extend(element.lines)
             continue
         if word == ".ends":
@@ -357,17 +402,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Merge the parallel MOS fingers of an extracted netlist.")
     parser.add_argument("extracted", help="flat netlist from signoff extract")
     parser.add_argument("merged", help="netlist to write")
+    parser.add_argument("--drop-floating", action="store_true",
+                        help="drop nodes that connect only through capacitors, with their capacitors")
     parser.add_argument("--multiplier", action="store_true",
                         help="write one finger with m instead of summing w and ng")
     options = parser.parse_args(argv)
     try:
-        lines, counts = merge(options.extracted, options.multiplier)
+        lines, counts = merge(options.extracted, options.multiplier, options.drop_floating)
     except NetlistError as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
     write_atomic(options.merged, lines)
     print(f"merge_fingers: {options.extracted} -> {options.merged}: {counts['in']} MOS devices in, "
           f"{counts['out']} out, {counts['capacitors']} capacitors kept")
+    if options.drop_floating:
+        print(f"merge_fingers: {counts['floating']} floating nodes dropped with {counts['dropped']} capacitors")
     return 0
 
 

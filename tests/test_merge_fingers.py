@@ -168,3 +168,17 @@ def test_a_failed_merge_keeps_the_old_output(tmp_path):
     result, _ = run("garbled.spice", tmp_path)
     assert result.returncode == 1
     assert target.read_text() == "old\n"
+
+
+def test_floating_nodes_are_dropped_only_when_asked(tmp_path):
+    result, target = run("resistor_bodies.spice", tmp_path, "--drop-floating")
+    assert result.returncode == 0
+    assert "3 floating nodes dropped with 5 capacitors" in result.stdout
+    lines = target.read_text().splitlines()
+    names = [line.split()[0] for line in lines if line and not line.startswith((".", "*"))]
+    assert names == ["X0", "X1", "X2", "C4"]
+
+    result, target = run("resistor_bodies.spice", tmp_path)
+    assert result.returncode == 0
+    assert "floating nodes dropped" not in result.stdout
+    assert "Rfloat1 body_1 0 1e15" in target.read_text()
