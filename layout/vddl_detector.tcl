@@ -187,7 +187,7 @@ foreach entry $rows {
             set half [expr {$side / 2.0 + 0.6}]
             set x [expr {$x + $half + 1.7}]
             lappend items($row) [list cap $name $x]
-            facing $row $net [expr {$x + 0.0}] [expr {$half + 1.2}] [expr {-$half - 1.2}]
+            facing $row $net $x [expr {$half + 1.2}] [expr {-$half - 1.2}]
             facing $row VSS [expr {$x - $half - 1.0}] [expr {$half + 1.0}] [expr {-$half - 1.0}]
             set x [expr {$x + $half + $group_gap}]
             continue
