@@ -14,14 +14,14 @@ set devices {
     M4  p 2   10   1 NBIAS   PBIAS   VDD
     M5  p 0.5 4    1 NBIAS   START   VDD
     M6  p 1   10   1 START   PBIAS   VDD
-    M7  p 0.5 1    1 START_B START   VDD
+    M7  p 2   1    1 START_B START   VDD
     M8  n 0.5 1    1 START_B START   VSS
     M9  p 1   10   1 EMITTER PBIAS   VDD
     M10 p 4   10   1 STEP    PBIAS   VDD
     M11 p 0.5 20   1 VSS     EMITTER STEP
     M12 p 10  2    1 REF     REF     STEP
     M13 n 4   4    1 REF     NBIAS   VSS
-    M14 p 2   10   1 TAIL    PBIAS   VDD
+    M14 p 4   10   1 TAIL    PBIAS   VDD
     M15 p 1   4    1 MIRROR  REF     TAIL
     M16 p 1.5 2    1 SENSE   VDDL    TAIL
     M17 n 1   10   1 MIRROR  MIRROR  VSS
@@ -29,9 +29,9 @@ set devices {
     M19 n 2   10   1 HYST    MIRROR  VSS
     M20 n 0.5 1    1 SENSE   HOLD_B  HYST
     M21 n 0.5 4    1 GOOD    SENSE   VSS
-    M22 p 1   10   1 VDD     PBIAS   GOOD
+    M22 p 2   10   1 VDD     PBIAS   GOOD
     M23 n 0.5 1    1 GOOD    START_B VSS
-    M24 p 0.5 2    1 HOLD    GOOD    VDD
+    M24 p 1   1    1 HOLD    GOOD    VDD
     M25 n 0.5 2    1 HOLD    GOOD    VSS
     M26 p 2   0.4  1 HOLD_B  HOLD    VDD
     M27 n 1   0.45 1 HOLD_B  HOLD    VSS
@@ -50,7 +50,7 @@ set rows {
     {down 1.2 {ring TAIL M15 M16} {ring VDD M14 M22 M24 M26} {cap C2}}
 }
 set back_nets {VDD VSS NRES}
-set caps {C1 {3 START} C2 {2 GOOD}}
+set caps {C1 {5 START} C2 {2 GOOD}}
 
 # Metal4 trunks, outwards from each edge. REF is kept short at the left edge, where its
 # devices sit in both pairs of rows.

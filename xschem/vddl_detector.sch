@@ -49,11 +49,11 @@ C {lab_pin.sym} 1780 0 0 0 {name=l24 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 1820 30 0 1 {name=l25 sig_type=std_logic lab=START}
 C {lab_pin.sym} 1820 0 0 1 {name=l26 sig_type=std_logic lab=VDD}
 T {charges C1 once the bias runs} 1740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C1 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 1 {name=l27 sig_type=std_logic lab=START}
 C {lab_pin.sym} 2100 30 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {holds START low through a VDD ramp} 2040 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=M7 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {holds START low through a VDD ramp, against its 7 fF of wiring to PBIAS and VDD} 2040 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 250 0 0 {name=l30 sig_type=std_logic lab=START}
 C {lab_pin.sym} 20 280 0 1 {name=l31 sig_type=std_logic lab=START_B}
@@ -68,6 +68,7 @@ C {lab_pin.sym} 620 220 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 250 0 0 {name=l38 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 620 280 0 1 {name=l39 sig_type=std_logic lab=EMITTER}
 C {lab_pin.sym} 620 250 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {wide: START_B follows VDD from 0.8 V} -60 300 0 0 0.2 0.2 {}
 T {6 nA into Q1} 540 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/pnpMPA.sym} 900 250 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=1e-6 l=2e-6 m=1}
 C {lab_pin.sym} 920 280 0 1 {name=l41 sig_type=std_logic lab=VSS}
@@ -98,12 +99,12 @@ C {lab_pin.sym} 2080 250 0 0 {name=l57 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 2120 280 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 250 0 1 {name=l59 sig_type=std_logic lab=VSS}
 T {12 nA through M12} 2040 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=M14 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=M14 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 500 0 0 {name=l61 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 20 530 0 1 {name=l62 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 500 0 1 {name=l63 sig_type=std_logic lab=VDD}
-T {12 nA tail} -60 550 0 0 0.2 0.2 {}
+T {24 nA tail, to slew SENSE and its wiring} -60 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 500 0 0 {name=M15 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l64 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 280 500 0 0 {name=l65 sig_type=std_logic lab=REF}
@@ -143,12 +144,12 @@ C {lab_pin.sym} 2080 500 0 0 {name=l89 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 2120 530 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 500 0 1 {name=l91 sig_type=std_logic lab=VSS}
 T {SENSE swings only 0 to 1.6 V} 2040 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=M22 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=M22 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 750 0 0 {name=l93 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 20 780 0 1 {name=l94 sig_type=std_logic lab=GOOD}
 C {lab_pin.sym} 20 750 0 1 {name=l95 sig_type=std_logic lab=VDD}
-T {6 nA load} -60 800 0 0 0.2 0.2 {}
+T {12 nA load, to slew GOOD and its wiring} -60 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=M23 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 720 0 1 {name=l96 sig_type=std_logic lab=GOOD}
 C {lab_pin.sym} 280 750 0 0 {name=l97 sig_type=std_logic lab=START_B}
@@ -159,12 +160,12 @@ C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=C2 model=cap_cmim w=2e-6 l=2e-6 m=1
 C {lab_pin.sym} 600 720 0 1 {name=l100 sig_type=std_logic lab=GOOD}
 C {lab_pin.sym} 600 780 0 1 {name=l101 sig_type=std_logic lab=VSS}
 T {keeps GOOD low through a VDD ramp} 540 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 750 0 0 {name=M24 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 750 0 0 {name=M24 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 720 0 1 {name=l102 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 750 0 0 {name=l103 sig_type=std_logic lab=GOOD}
 C {lab_pin.sym} 920 780 0 1 {name=l104 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 920 750 0 1 {name=l105 sig_type=std_logic lab=VDD}
-T {long: GOOD moves slowly} 840 800 0 0 0.2 0.2 {}
+T {pulls HOLD up from a VDD of 0.8 V, before a switch can conduct} 840 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 750 0 0 {name=M25 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 720 0 1 {name=l106 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1180 750 0 0 {name=l107 sig_type=std_logic lab=GOOD}
