@@ -43,6 +43,11 @@ vtarget_signal target_signal 0 pwl(0 0
 
 .control
 set num_threads=1
+* Hold the truncation-error tolerance at 3. With any XSPICE device in the deck (the
+* sequencer's d_cosim, or the poly source of a bench level servo) ngspice lowers it from 7
+* to 1 for the whole circuit, and the run takes 1.4 to 1.6 times as long. At 7 the power-on
+* and power benches lost their time step.
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save az tx sample col outp outn hold_p hold_n

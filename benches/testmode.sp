@@ -45,6 +45,11 @@ cwire_high col_high 0 1p
 
 .control
 set num_threads=1
+* Hold the truncation-error tolerance at 3. With any XSPICE device in the deck (the
+* sequencer's d_cosim, or the poly source of a bench level servo) ngspice lowers it from 7
+* to 1 for the whole circuit, and the run takes 1.4 to 1.6 times as long. At 7 the power-on
+* and power benches lost their time step.
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save pd az sample tv1 tv2 vt1 vt2 outp outn tbusp tbusn vt1_high vt2_high outp_high outn_high tbusp_high tbusn_high

@@ -34,6 +34,11 @@ xcolumn col target_reset target_signal pixel_reset tx vddb vddlb 0 pixel_column
 
 .control
 set num_threads=1
+* Hold the truncation-error tolerance at 3. With any XSPICE device in the deck (the
+* sequencer's d_cosim, or the poly source of a bench level servo) ngspice lowers it from 7
+* to 1 for the whole circuit, and the run takes 1.4 to 1.6 times as long. At 7 the power-on
+* and power benches lost their time step.
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save sleep az tx sample col hold_p hold_n
