@@ -6,8 +6,8 @@ SAMPLES ?= 200
 JOBS ?= 2
 CONFIG := signoff/firn_hold.toml
 LEAVES := sampling_core amplifier bias level_shifter test_network vddl_detector
-DRAWN := sampling_core amplifier level_shifter
-MERGED := amplifier
+DRAWN := sampling_core amplifier bias level_shifter test_network vddl_detector
+MERGED := amplifier bias vddl_detector
 STAGE_LAYOUT = $(DRAWN:%=build/%.gds) $(MERGED:%=build/merged/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

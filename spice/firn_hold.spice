@@ -4,17 +4,19 @@
 * They are parasitics of the nets between leaves, not components, so they are plain
 * capacitors. A leaf loses its loads here once it is drawn and extracted.
 
-* sampling_core, amplifier and level_shifter are drawn, and their extractions carry their
-* own metal: the core's summing nodes, CTB and output trunks (about 25 fF on each output),
-* the amplifier's folding nodes, outputs (about 31 fF each), bias lines and CMFB phase lines
-* (10 to 12 fF each), and each shifter's Q and Q_B (about 2 fF). The loads below stay for the
-* routes between leaves, which are not drawn yet: the outputs to the core, test network and
-* ADC pins, COL, the bias lines across the stage, HOLD and HOLD_B, and each shifted phase
-* from its shifter to its switches. About 7 fF of the 15 fF once estimated for each AZ phase
-* is the core's gate line, so 8 fF stays for the route from the shifter to the core. The
+* Every analog leaf is drawn, and the extractions carry each leaf's own metal: the core's
+* summing nodes, CTB and output trunks (about 25 fF on each output), the amplifier's folding
+* nodes, outputs (about 31 fF each), bias lines and CMFB phase lines (10 to 12 fF each), the
+* bias block's own lines (55 to 210 fF, most of it to VSS and between the lines), the test
+* network's gate lines (3 to 7 fF), the detector's HOLD and HOLD_B (about 7 fF each) and each
+* shifter's Q and Q_B (about 2 fF). The loads below stay for the routes between leaves,
+* which are not drawn yet: the outputs to the core, test network and ADC pins, COL, the bias
+* lines across the stage, HOLD and HOLD_B to the ten shifters, and each shifted phase from
+* its shifter to its switches. About 7 fF of the 15 fF once estimated for each AZ phase is
+* the core's gate line, so 8 fF stays for the route from the shifter to the core. The
 * amplifier's own CMFB phase lines take the place of the 10 fF once estimated for each, and
-* the same 8 fF stands for the route from each shifter to the amplifier. bias, test_network
-* and vddl_detector are still schematics, and their nets keep their estimates in full.
+* the same 8 fF stands for the route from each shifter to the amplifier and to the test
+* network.
 
 .subckt firn_hold_stage COL VREF VCM IREF VT1 VT2 OUTP OUTN TBUSP TBUSN
 + AZ CMR1 CMR2 PD CLAMP TBUS TPRE TGND TV1 TV2 VDD VDDL VSS
@@ -86,9 +88,9 @@ cw_pd pd_h VSS 20f
 cw_pd_b pd_hb VSS 20f
 cw_clamp clamp_h VSS 8f
 cw_clamp_b clamp_hb VSS 8f
-cw_tbus tbus_h VSS 10f
-cw_tpre tpre_h VSS 10f
-cw_tgnd tgnd_h VSS 10f
-cw_tv1 tv1_h VSS 10f
-cw_tv2 tv2_h VSS 10f
+cw_tbus tbus_h VSS 8f
+cw_tpre tpre_h VSS 8f
+cw_tgnd tgnd_h VSS 8f
+cw_tv1 tv1_h VSS 8f
+cw_tv2 tv2_h VSS 8f
 .ends
