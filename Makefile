@@ -81,7 +81,7 @@ testmode: netlist rtl $(STAGE_LAYOUT)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := fast_hot_low,fast_cold_high,typical_cold,typical_hot,slow_bcs,fast_wcs
-CROSSING_BENCHES := stability level_shifter vddl_detector sim
+CROSSING_BENCHES := stability level_shifter vddl_detector startup sim
 
 crossings: netlist rtl $(STAGE_LAYOUT)
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \

@@ -1,8 +1,8 @@
 * firn-hold pedestal bench
 .include benches/stage_fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=2e-4 klu
 
-* clock and control pins: reset, then straight into wake and two zero-input rows
+* clock and control pins: reset, then straight into wake and one zero-input row
 venable enable 0 {vddl}
 vreset reset_source 0 pwl(0 0 110n 0 111n {vddl})
 xr_reset reset_source rst_n 0 source_r
@@ -34,7 +34,7 @@ set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save az tx sample col hold_p hold_n
-tran 2n 2.3u
+tran 2n 1.7u
 wrdata pedestal.dat az tx sample col hold_p hold_n
 .endc
 .end

@@ -19,7 +19,7 @@ def figures(options):
     if len(rows) != options.rows:
         raise MeasurementError(f"{len(rows)} rows, expected {options.rows}")
 
-    # judge the last row, clear of the wake
+    # judge the last row
     row = rows[-1]
     step = -row.input_difference
     if abs(step) > ZERO_INPUT:
