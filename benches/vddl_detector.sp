@@ -54,7 +54,9 @@ chold_b hold_b vss 20f
 set num_threads=1
 save vdd vddl hold set_q clear_q vdd_detector#branch vddl_detector#branch
 echo vddl_detector: VDD ramp, then VDDL up to 1.11 V and down to 0.6 V at 0.1 mV/us
-tran 0.1u 10.5m 0 1u
+* Take steps of 0.5 us at most. With 1 us, the step after a HOLD edge stopped the run on the
+* pnp's nanoampere emitter at the typical_cold and fast_wcs crossings.
+tran 0.1u 10.5m 0 0.5u
 
 * stop here if the run ended early
 let stop_time = time[length(time)-1]
