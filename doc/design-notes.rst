@@ -1033,3 +1033,151 @@ With the amplifier extracted, the high output of the over-range band reached 1.3
 (signoff run), against 1.310 V on the schematic amplifier and the column ADC's 1.32 V. The
 row is listed in signoff/pending with the three attempts above. A fourth CMG unit a side, or
 a column clamp that keeps the column above about 0.2 V, is the next step, and neither is done.
+
+Bias layout
+-----------
+
+The bias block is drawn as rows of units in one orientation: the PMOS sources off VBP side by
+side in one n-well with their cascodes in the row below, then the NMOS cascodes, the IREF
+mirror with its diode in the middle, and the load diodes, inside one p-ring (93.1 x 72.2 um).
+signoff's extraction gives every finger its own device, 168 devices for the schematic's 27.
+On that netlist the start-up bench gave the same figure as on the merged one (0.3066 against
+0.3065 us at typical) in twice the time (68 against 34 s), and the sim bench at typical lost
+its operating point, with every convergence method failing and NaN on every node. The bias
+lines have no start values, so Newton starts the self-biased loop with every line at 0 V and
+only the start-up follower M28 to turn it on, and gmin stepping reached the on state on 27
+devices but not on 168. The bias signs off on its extraction with the fingers of each drawn
+unit merged into one device with m, 27 devices, on which every stage bench converges. Start
+values on the six bias lines also converged the per-finger netlist (gain 2.00274, settling
+123.27 ns at typical), and they are not used.
+
+Test network layout
+-------------------
+
+The test network is drawn as two rows in one substrate ring (16.1 x 18.8 um). The bus
+switches are mirrored about the centre line with the COL switch on it, each 10 um bus switch
+as two fingers of 5 um, and the three Ct switches stand in one row above at one pitch between
+shorted dummies. The via stacks that tied the VSS line to the ring broke the Metal2 minimum
+area (M2.d) until each got a 0.4 um Metal2 pad. Its own row is the difference between the
+loads that it adds to OUTP and OUTN in normal operation (test_network bench, an .ac run at
+10 MHz): 5.70 fF on each output at typical and 2e-5 fF of difference, against 1 fF. A 1 fF
+difference turns a 0.32 V output step into at most 0.32 mV of common mode on the 0.5 pF ADC
+capacitor, a tenth of the common-mode budget that the fast corner leaves. A 3 um Metal2 stub
+added to OUTP moved the figure to 0.249 fF, so the row sees a drawn asymmetry.
+
+Detector layout
+---------------
+
+The detector is drawn as two pairs of device rows, each pair facing a channel of tracks with
+VSS shields between the tracks that carry moving nets, above R1 (96.7 x 95.2 um with C1 at 5 x 5 um). R1 is 40
+equal rhigh segments of 30 um joined on Metal1, with a shorted dummy at each end, and LVS
+merges the segments into the schematic's 1.2 mm. The kit's pnpMPA generator, with its own
+ring, drew the collector ring over the emitter and shorted E, B and C, and its rhigh
+generator's ring merged its pSD with the resistor's. Both are drawn without the generator's
+ring and with rings of their own. Magic writes rhigh without the nSD and EXTBlock layers, so
+layout/rhigh_layers.py adds them to the GDS from the end of the layout script.
+
+The first routing coupled the slow nodes to each other (GOOD to HOLD 12.7 fF, SENSE to REF
+14.6 fF, START to START_B 16.6 fF), and in the VDD-first power-on HOLD never released. The
+redraw with shielded channels and a short REF trunk brought REF from 46 to 13 fF. On signoff's
+own extraction the detector bench then stopped at typical with "timestep too small" at a node
+between two R1 segments as HOLD fell. Magic extracts each rhigh body as a node of its own
+that only capacitors touch (42 nodes, 140 of the 403 fF), and the rhigh model already carries
+its body capacitance, so the detector signs off on its extraction without those nodes
+(layout/merge_fingers.py --drop-floating).
+
+Power-on with the detector drawn
+--------------------------------
+
+With the drawn detector in the stage, the power-on bench missed its first-row row at slow
+(302.67 mV against 30 mV). With VDD first, HOLD must fall within the 8.8 us between VDDL's
+arrival and the release of the sequencer's reset. The release is paced by GOOD, a 6 nA load
+into C2, and SENSE, on the comparator's 12 nA tail, and the drawn wiring put about 11 fF on
+each, about 0.3 us a femtofarad against 1.6 us of margin. The tail (M14) and the GOOD load
+(M22) now carry twice the current. The detector draws 0.119 uA at fast against 0.2 uA, and
+the release level moved by under 5 mV.
+
+The same stage then drew 28.6 uA from VT2 at typical and 10.5 uA at fast during the VDD
+ramp, against 1 uA, and its outputs reached 0.86 V. HOLD stayed low until VDD was about
+1.0 V, against about 0.8 V on the schematic, and the shifters' outputs rose at random
+meanwhile. START couples 4.2 fF to PBIAS and 2.5 fF to VDD, both of which follow VDD in the
+ramp, and START_B carries 12.4 fF to VSS, so START rose with VDD and START_B, which turns on
+M23 and holds GOOD low, came up late. C1 is now 5 x 5 um, M7 2/1 um and M24, which pulls HOLD
+up, 1/1 um. In a run of the detector alone on a 2 us ramp at typical, HOLD then reached
+0.99 V at a VDD of 0.99 V (0.80 V on the schematic detector), and the power-on bench gave
+0.20 uA from the test voltages at typical and the highest output 0.600 V.
+
+Pedestal samples at the hot corners
+-----------------------------------
+
+At fast, samples 1 and 19 of 20 of the pedestal bench lost the operating point: gmin
+stepping, source stepping and the transient fallback all failed, with NaN on the phase
+buffers' and the detector's nodes. With start values on the detector's rail-level nodes
+(START, START_B, GOOD, SENSE) sample 1 converged and sample 19 did not. With 1000 Newton
+iterations a gmin step (itl1) in place of 100, gmin stepping converged in both, with no
+start value added, so the stage fixture sets itl1.
+
+Truncation error with XSPICE devices
+------------------------------------
+
+ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit when
+the deck holds an XSPICE device, and every stage bench holds two: the sequencer's d_cosim and
+the poly source of the bench pixel's level servo. About 70% of the sim bench's time points
+fall within 4 ns of a clock edge, where the kit's and2_1 and the sequencer's bridges switch,
+and a looser tolerance takes fewer of them. Runs of the sim bench at fast, started together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol
+     - Run time
+     - Settling
+     - Level error
+     - Held common mode
+   * - 3
+     - 293 s
+     - 130.29 ns
+     - 2.405 mV
+     - 1.684 mV
+   * - 5
+     - 277 s
+     - 131.5 ns
+     - 2.449 mV
+     - 1.728 mV
+   * - 7
+     - 266 s
+     - 130.3 ns
+     - 2.431 mV
+     - 1.711 mV
+
+A run at 1 took 272 s on a less loaded machine, where the run at 7 took 188 s. At 7 the
+power bench lost its time step at a clock edge 1.5 us into the run at typical, and the
+power-on bench at 39 ns at typical and at fast, so the stage benches hold trtol at 3 (set
+xtrtol=3), at which the power-on bench runs at every corner. The power bench keeps
+ngspice's own setting. Slower clock edges (2 ns in place of 1 ns) did not shorten the
+pedestal bench, and neither did a longer print step (5 or 10 ns in place of 2 ns), because
+the edges and not the step limit set the time points.
+
+Pedestal bench on one row
+-------------------------
+
+In the CI run of the stage with every leaf extracted, the pedestal row's 30 samples took 40%
+of the CPU time of signoff/firn_hold.toml. The bench ran the wake and two zero-input rows
+and judged the second. Over those 30 samples the first row's pedestal differed from the
+second's by 0.3 uV on average, with a sigma of 1.5 uV, and abs(mean) + 3 sigma was
+2.9994 mV on the first row against 2.9995 mV on the second. The bench now stops after the
+first row and runs with KLU and reltol 2e-4 (1.2 uV moved on two samples), in half the time.
+
+Detector bench at the crossings
+-------------------------------
+
+On the schematic detector, the vddl_detector bench stopped with "timestep too small" at four
+of the six crossings. At each HOLD edge, HOLD_B on the gate of M20 kicks SENSE, and the kick
+reaches TAIL, REF, STEP and EMITTER through the devices' own capacitance. Those nodes carry
+nanoamperes and no wiring on the schematic, and ngspice failed at Q1 or NBIAS. 5 fF on those
+nodes let all four crossings run. The drawn detector has 10 to 23 fF there, and it ran at all
+six crossings with its first sizes. With the sizes of "Power-on with the detector drawn" it
+stopped again at typical_cold (10.31 ms, the step back to VDDL's corner value) and fast_wcs
+(2.92 ms, the release), on the pnp. The bench now takes steps of 0.5 us at most in place of
+1 us. Both crossings then ran, with the release and assert levels within 3 uV of a run with
+0.2 us steps, in 54 s against about 25 s with 1 us steps where it ran.

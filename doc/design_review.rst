@@ -6,8 +6,10 @@ review") and of the cases from its later reviews. Results name the run that gave
 are runs on the IHP SG13G2 models with the stage on the schematic and sampling_core extracted
 from its layout, made on 2026-12-23 in the signoff run of signoff/firn_hold.toml at the
 four corners (typical, slow, slow_hot, fast, in that order), unless a line says otherwise.
-R22 to R32 come from the review of the stage as built and of the drawing plan, and their
-results are runs with sampling_core, amplifier and level_shifter extracted.
+R22 to R32 come from the review of the stage as built and of the drawing plan, and R40 from
+the review of the drawn amplifier and shifter. Their results are runs with sampling_core,
+amplifier and level_shifter extracted, and those of R23, R28, R31 and R40 runs with every
+analog leaf extracted.
 
 .. list-table::
    :header-rows: 1
@@ -201,11 +203,11 @@ results are runs with sampling_core, amplifier and level_shifter extracted.
      - At fast and slow_hot one pedestal sample of 20 lost its operating point (NaN on the
        phase buffers' nodes).
      - medium
-     - Not built yet. make mc keeps its typical corner; the hot-corner runs belong with the
-       drawing of the bias block, whose per-finger netlist lost the operating point in the
-       same way.
-     - signoff run, pedestal, typical: 30 of 30 samples gave a value with the amplifier and
-       shifter extracted. make mc at fast and slow_hot not run.
+     - The stage benches allow the operating point 1000 Newton iterations (itl1) in place of
+       100, which converged both of the 20 samples at fast that had failed (1 and 19), with
+       no start value that depends on the draw. make mc takes a CORNER setting.
+     - make mc at typical (200 samples), fast and slow_hot (30 samples each) with every
+       analog leaf extracted: MC_RESULTS. Fixed.
    * - R24 open-loop gain at the lowest output
      - 66 dB at a 0.28 V output is missed at the hot corners.
      - low
@@ -241,13 +243,17 @@ results are runs with sampling_core, amplifier and level_shifter extracted.
      - signoff extracts every finger as its own device, and the stage benches would do about
        1.6 times the device work.
      - high
-     - The amplifier (318 fingers, 268 of them active) signs off on a merged extraction given
-       as extracted = path: each group of parallel fingers is one device with m, every
-       capacitor kept (layout/merge_fingers.py). The level shifter's 18 devices are signoff's
-       own extraction.
-     - signoff checked the merged netlist against the schematic and Magic's capacitance (lvs
-       and pex). CI time and the longest bench run are in the README. Fixed for the
-       amplifier; the bias is not drawn yet.
+     - The amplifier (318 fingers, 268 of them active) and the bias (168 fingers for 27
+       devices) sign off on merged extractions given as extracted = path, each group of
+       parallel fingers one device with m and every capacitor kept (layout/merge_fingers.py).
+       The bias merges to exactly its 27 schematic devices. The detector signs off on Magic's
+       extraction without the rhigh body nodes, and the level shifter and test network on
+       signoff's own extraction.
+     - signoff checked each merged netlist against the schematic and Magic's capacitance (lvs
+       and pex). On the bias's per-finger netlist the start-up bench took 68 s against 34 s
+       and the sim bench lost its operating point at typical. CI time and the longest bench
+       runs are in the README. Fixed for every leaf; the amplifier's groups still join units
+       that share nets (R35).
    * - R29 floating CMFB nodes
      - 0.054 fF from CTLP or CTLN to a phase line uses up the common-mode margin at fast.
      - high
@@ -270,8 +276,12 @@ results are runs with sampling_core, amplifier and level_shifter extracted.
      - 22 sink units in one row would be about 293 um wide.
      - medium
      - Four rows of six units with one-finger dummies at the row ends, the CMG units in the
-       middle rows, the tail folded into two rows; row plans are script variables.
-     - signoff run signoff/amplifier.toml: DRC clean, LVS match, 103.4 x 145.0 um. Fixed.
+       middle rows, the tail folded into two rows; row plans are script variables. The bias,
+       test network and detector scripts keep their unit and row counts as variables too,
+       and every leaf fits within the core's width.
+     - signoff run on each leaf: DRC clean, LVS match, amplifier 103.4 x 145.0 um, bias 93.1
+       x 72.2 um, test network 16.1 x 18.8 um, detector 96.7 x 95.2 um, against the core's
+       104.1 um. Fixed.
    * - R32 leaf rows on the leaf alone
      - The amplifier alone has no bias lines and a phase margin at 0.5 pF alone would
        mislead.
@@ -283,6 +293,15 @@ results are runs with sampling_core, amplifier and level_shifter extracted.
      - signoff run signoff/amplifier.toml: 66.0 / 66.3 / 67.0 / 65.5 deg, met. make
        crossings: loop margin 62.7 deg at the least (slow_bcs), dummy timing 0.067 ns at the
        least (doc/crossings.rst). Fixed.
+   * - R40 detector bench at the crossings
+     - The vddl_detector bench stopped with "timestep too small" at four of the six
+       crossings, so the release level was not shown there.
+     - medium
+     - The stage simulates the drawn detector, whose wiring (10 to 23 fF) damps the kick that
+       HOLD_B's edge puts on SENSE and the nanoampere nodes behind it, and the bench takes
+       steps of 0.5 us at most (design notes, "Detector bench at the crossings").
+     - make crossings with every analog leaf extracted: the detector bench ran at all six
+       crossings, release 0.882 to 0.980 V, assert 0.812 to 0.925 V, no safe-state error. Fixed.
    * - Sequencer, case 1: SLEEP at the clock gate
      - SLEEP reaches the enable of the root clock gate straight from the pin, so a SLEEP fall
        close to a CLK rise can leave the gate's latch metastable and cut a short pulse of the
@@ -314,5 +333,7 @@ results are runs with sampling_core, amplifier and level_shifter extracted.
        (model bench). The circuit is unchanged, because the gain row is met with 1.4% to
        spare.
      - model bench, model gain against the stage's four-row run on transistors: -0.003 / -0.013 / +0.010 / +0.015 %
-       against 0.5%, met. The planted fault vbnc_diode_width moves the model's linearity
-       at typical from 0.105 to 5.17 mV and is caught by the gain row.
+       against 0.5%, met. The planted fault vbnc_diode_width moved the model's linearity
+       at typical from 0.105 to 5.17 mV and was caught by the gain row while the bias was a
+       schematic. With the bias drawn, signoff refuses its patched schematic, and it is a
+       listed miss in signoff/pending.

@@ -134,7 +134,10 @@ Planted fault
 tests/faults/vbnc_diode_width.patch draws the bias block's VBNC diode 0.6 um wide instead of
 6 um. The folding nodes rise and the NMOS cascodes leave saturation at the low output, so
 A(Vout) collapses there (from 68.2 to 45.4 dB with a 0.6 V output at typical) and Cio grows
-from 0.44 to 23 fF. Its [[fault]] entry reruns the gain row of the sim bench.
+from 0.44 to 23 fF. Its [[fault]] entry reruns the gain row of the sim bench. The runs
+below were made while the bias was a schematic. The stage now simulates the drawn bias, and
+signoff refuses the patched schematic against the unchanged extraction, so the fault gives
+no value and is a listed miss in signoff/pending.
 
 .. list-table:: Effect of the planted fault, sampling_core extracted
    :header-rows: 1
