@@ -65,12 +65,12 @@ sim: netlist rtl $(STAGE_LAYOUT)
 # elsewhere (make mc CORNER=fast SAMPLES=30)
 MC_RECORD = doc/records/pedestal_mc$(if $(filter-out typical,$(CORNER)),_$(CORNER)).csv
 UNDRAWN = $(filter-out $(DRAWN),$(LEAVES))
-MC_NETLISTS = $(if $(UNDRAWN),$(DRAWN) extracted and $(UNDRAWN) on their schematics,every analog leaf extracted)
+STAGE_NETLISTS = $(if $(UNDRAWN),$(DRAWN) extracted and $(UNDRAWN) on their schematics,every analog leaf extracted)
 
 mc: netlist rtl $(STAGE_LAYOUT)
 	signoff sim $(CONFIG) pedestal --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out build/signoff/mc_$(CORNER)
 	python3 -m measure.mc_record build/signoff/mc_$(CORNER) $(MC_RECORD) --samples $(SAMPLES) \
-	  --corner $(CORNER) --netlists "$(MC_NETLISTS)"
+	  --corner $(CORNER) --netlists "$(STAGE_NETLISTS)"
 
 # kit pair mismatch for sizing matched devices
 pairs:
@@ -149,12 +149,12 @@ MODEL_TEMPERATURES := -20,0,27,55,85
 
 model-records: netlist rtl $(STAGE_LAYOUT)
 	signoff sim $(CONFIG) model --corner typical,slow,slow_hot,fast --out build/signoff/model_records -j $(JOBS)
-	python3 -m model.records corners build/signoff/model_records
+	python3 -m model.records corners build/signoff/model_records --netlists "$(STAGE_NETLISTS)"
 
 model-temperature: netlist rtl $(STAGE_LAYOUT)
 	signoff sim benches/model_records.toml model_blocks --corner typical,slow,fast \
 	  --at temp=$(MODEL_TEMPERATURES) --out build/signoff/model_temperature -j $(JOBS)
-	python3 -m model.records temperature build/signoff/model_temperature
+	python3 -m model.records temperature build/signoff/model_temperature --netlists "$(STAGE_NETLISTS)"
 
 # datasheet from the last signoff run and the records in doc/records
 SIGNOFF_RUN ?= build/signoff/firn_hold

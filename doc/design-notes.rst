@@ -1069,7 +1069,7 @@ Detector layout
 ---------------
 
 The detector is drawn as two pairs of device rows, each pair facing a channel of tracks with
-VSS shields between the tracks that carry moving nets, above R1 (96.7 x 95.2 um with C1 at 5 x 5 um). R1 is 40
+VSS shields between the tracks that carry moving nets, above R1 (96.7 x 95.2 um). R1 is 40
 equal rhigh segments of 30 um joined on Metal1, with a shorted dummy at each end, and LVS
 merges the segments into the schematic's 1.2 mm. The kit's pnpMPA generator, with its own
 ring, drew the collector ring over the emitter and shorted E, B and C, and its rhigh
@@ -1089,7 +1089,7 @@ its body capacitance, so the detector signs off on its extraction without those 
 Power-on with the detector drawn
 --------------------------------
 
-With the drawn detector in the stage, the power-on bench missed its first-row row at slow
+With the drawn detector in the stage, the power-on bench missed its first-row limit at slow
 (302.67 mV against 30 mV). With VDD first, HOLD must fall within the 8.8 us between VDDL's
 arrival and the release of the sequencer's reset. The release is paced by GOOD, a 6 nA load
 into C2, and SENSE, on the comparator's 12 nA tail, and the drawn wiring put about 11 fF on

@@ -79,16 +79,17 @@ printed a gain error of -0.013% against its own stage run (model 2.00018, transi
    make model-records       # the four CI corners, about 3 minutes a corner
    make model-temperature   # block fits only, typical, slow and fast process from -20 to 85 C
 
-The model bench takes 150 s at typical, 155 s at slow, 174 s at slow_hot and 147 s at fast,
-two runs side by side, of which the stage run is 100 to 111 s.
+In the CI run of 2026-12-24 (eight runs side by side on 8 cores, every analog leaf
+extracted) the model bench took 253 s at typical, 271 s at slow, 243 s at slow_hot and 225 s
+at fast, of which the stage run was 179 to 197 s.
 
 Recorded figures
 ----------------
 
 Every figure here is from the model or from the model bench's stage run on transistors,
-with sampling_core, amplifier and level_shifter extracted and the other leaves on the
-schematic. The records were written on 2026-12-23 by ``make model-records JOBS=2`` and
-``make model-temperature JOBS=2`` in the working checkout of this design, beside other runs.
+with every analog leaf extracted. The records were written on 2026-12-24 by ``make
+model-records JOBS=2`` and ``make model-temperature JOBS=2`` in the working checkout of this
+design, beside other runs.
 
 .. list-table:: Model against transistors (doc/records/model_agreement.csv)
    :header-rows: 1
@@ -99,7 +100,7 @@ schematic. The records were written on 2026-12-23 by ``make model-records JOBS=2
      - Error
    * - typical
      - 2.00169
-     - 2.00190
+     - 2.00189
      - -0.010%
    * - slow
      - 2.00092
@@ -107,12 +108,12 @@ schematic. The records were written on 2026-12-23 by ``make model-records JOBS=2
      - -0.015%
    * - slow_hot
      - 1.99990
-     - 1.99992
-     - -0.001%
+     - 1.99991
+     - -0.0005%
    * - fast
      - 2.00315
-     - 2.00318
-     - -0.002%
+     - 2.00317
+     - -0.001%
 
 The model's deviation from a line over a 0.6 V swing is 0.021 mV at slow
 (doc/records/model_transfer_slow.csv), against the specification's 2 mV, and 0.10, 0.11

@@ -16,6 +16,7 @@ from model.stage import line_deviation
 CI_CORNERS = ("typical", "slow", "slow_hot", "fast")
 PROCESS_CORNERS = ("typical", "slow", "fast")
 STEPS = (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+NETLISTS = "leaves as signoff/firn_hold.toml lists them"
 
 
 def run_folders(out):
@@ -50,10 +51,10 @@ def write(path, lines):
     print(f"records: wrote {path}")
 
 
-def corner_records(out, records):
+def corner_records(out, records, netlists=NETLISTS):
     folders = run_folders(out)
     fitted = {corner: Parameters.load(pick(folders, corner) / "parameters.json") for corner in CI_CORNERS}
-    source = "model bench (signoff sim signoff/firn_hold.toml model), sampling_core, amplifier and level_shifter extracted, other leaves schematic"
+    source = f"model bench (signoff sim signoff/firn_hold.toml model), {netlists}"
 
     lines = header("model-records", source, "Every fitted model parameter at each CI corner.")
     lines.append("corner,parameter,value,unit")
@@ -90,7 +91,7 @@ def corner_records(out, records):
     write(records / "model_settling.csv", lines)
 
 
-def temperature_records(out, records):
+def temperature_records(out, records, netlists=NETLISTS):
     folders = run_folders(out)
     rows = []
     for name, folder in folders.items():
@@ -102,7 +103,7 @@ def temperature_records(out, records):
         rows.append((PROCESS_CORNERS.index(match.group(1)), round(float(match.group(2))), match.group(1),
                      line_deviation(inputs, outputs)[0]))
     lines = header("model-temperature",
-                   "model_blocks bench (benches/model_records.toml), block simulations only, sampling_core, amplifier and level_shifter extracted",
+                   f"model_blocks bench (benches/model_records.toml), block simulations only, {netlists}",
                    f"Model gain, the slope of the held output over a {SWING} V swing, refitted at each temperature.")
     lines.append("corner,temp_c,gain")
     lines += [f"{corner},{temp},{gain:.6f}" for _, temp, corner, gain in sorted(rows)]
@@ -125,15 +126,16 @@ def main(arguments=None):
     parser.add_argument("what", choices=["corners", "temperature", "show"])
     parser.add_argument("out", help="signoff out folder of the model bench runs")
     parser.add_argument("--records", default="doc/records", help="folder of the record files")
+    parser.add_argument("--netlists", default=NETLISTS, help="what the runs simulated, for the headers")
     options = parser.parse_args(arguments)
     records = Path(options.records)
     try:
         if options.what == "corners":
             records.mkdir(parents=True, exist_ok=True)
-            corner_records(options.out, records)
+            corner_records(options.out, records, options.netlists)
         elif options.what == "temperature":
             records.mkdir(parents=True, exist_ok=True)
-            temperature_records(options.out, records)
+            temperature_records(options.out, records, options.netlists)
         else:
             show(options.out)
     except (spice.SimulationError, MeasurementError) as error:
