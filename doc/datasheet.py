@@ -511,6 +511,8 @@ def netlist_words(netlist):
     """Words for a netlist label, naming the drawn leaves that a bench simulated extracted."""
     if netlist.startswith("extracted "):
         leaves = netlist.split()[1:]
+        if set(leaves) == set(DRAWN_LEAVES):
+            return "every analog leaf extracted"
         named = leaves[0] if len(leaves) == 1 else ", ".join(leaves[:-1]) + " and " + leaves[-1]
         return f"schematic, {named} extracted"
     return NETLIST_WORDS.get(netlist, netlist)

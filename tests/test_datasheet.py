@@ -75,6 +75,8 @@ def test_netlist_names_every_extracted_leaf(tmp_path):
     assert netlist == "extracted sampling_core amplifier level_shifter"
     assert datasheet.netlist_words(netlist) == "schematic, sampling_core, amplifier and level_shifter extracted"
     assert datasheet.netlist_words("extracted sampling_core") == "schematic, sampling_core extracted"
+    every = "extracted " + " ".join(datasheet.DRAWN_LEAVES)
+    assert datasheet.netlist_words(every) == "every analog leaf extracted"
 
 
 def test_netlist_extracted_in_some_runs_only_fails(tmp_path):
