@@ -97,6 +97,9 @@ build/%.gds: layout/%.tcl layout/helpers/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# The detector's script adds the rhigh implant layers that Magic leaves out.
+build/vddl_detector.gds: layout/rhigh_layers.py
+
 # each drawn leaf's DRC, LVS, extraction and row, then the stage on the extracted leaves
 layout: netlist rtl $(STAGE_LAYOUT)
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
