@@ -18,11 +18,12 @@ xclock clk clock_raw enable vddlb 0 sg13g2_and2_1
 xbench col outp outn hold_p hold_n tbusp tbusn vt1 vt2 az cmr1 cmr2 pd clamp tbus tpre tgnd tv1 tv2
 + sample vdd vddl vddb vddlb 0 loaded_stage
 
-* Allow the operating point 1000 Newton iterations (itl1) in place of 100. With 100, gmin
+* Allow the operating point 5000 Newton iterations (itl1) in place of 100. With 100, gmin
 * stepping, source stepping and the transient fallback all failed in 2 of 20 pedestal
-* mismatch samples at fast, with NaN on the phase buffers' and the detector's nodes. With
-* 1000, gmin stepping converged in both.
-.options itl1=1000
+* mismatch samples at fast, with NaN on the phase buffers' and the detector's nodes, and
+* with 1000 one of 30 samples at slow_hot fell back to a transient operating point. With
+* 5000, gmin stepping converged in all three.
+.options itl1=5000
 
 * Before the sequencer's reset reaches the stage, its CMFB loop is open and the outputs
 * have no defined level, so Newton can fail on them. These start values hold only for the
