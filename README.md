@@ -25,16 +25,14 @@ runs from 3.3 V on sg13_hv devices; a sequencer at 1.2 V times it from a 20 MHz 
 ```
 
 Leaves (xschem/): sampling_core, amplifier, bias, level_shifter, vddl_detector,
-test_network. The stage (spice/firn_hold.spice) joins them with the estimated wire loads of
-the routes between them. sampling_core, amplifier and level_shifter are drawn
-(layout/LEAF.tcl), and every stage bench simulates their extracted netlists: sampling_core
-and level_shifter as signoff extracts them, the amplifier with each group of parallel
-fingers merged into one device (layout/merge_fingers.py, 33 devices for 318 fingers, every
-capacitor kept). bias, test_network and vddl_detector are still schematics. The sequencer is rtl/sequencer.sv; benches run it in
-Icarus through d_cosim, and the sleep and power benches run it as its Yosys netlist on the
-kit's transistor-level sg13g2 cells. The kit's stock OpenROAD flow places and routes it
-(flow/). The stage's Python model (model/, doc/model.rst) takes its parameters from block
-simulations at each corner. doc/datasheet.md is the datasheet.
+test_network. Every one is drawn by its own Magic script (layout/LEAF.tcl), signed off alone
+(signoff/LEAF.toml), and simulated from its extracted netlist in every stage bench. The stage
+(spice/firn_hold.spice) joins them with the estimated wire loads of the routes between them.
+The sequencer is rtl/sequencer.sv; benches run it in Icarus through d_cosim, and the sleep
+and power benches run it as its Yosys netlist on the kit's transistor-level sg13g2 cells.
+The kit's stock OpenROAD flow places and routes it (flow/). The stage's Python model
+(model/, doc/model.rst) takes its parameters from block simulations at each corner.
+doc/datasheet.md is the datasheet.
 
 ## Results
 
@@ -193,24 +191,31 @@ make datasheet                  # writes doc/datasheet.md and its plots from the
 
 `make netlist` writes the leaf netlists with xschem, `make rtl` builds the sequencer for
 d_cosim and as kit gates, `make sequencer-test` runs its testbench on the RTL and on the gates,
-`make testmode` runs the test-mode bench, `make mc` runs the pedestal's 200-sample
-fixed-seed mismatch run (`JOBS=N` sets the cores), `make pairs` runs the kit pair-mismatch
-runs that sized the matched devices, and `make crossings` runs the crossings. `make
-sequencer-bench` and `make flow` run the sequencer bench and the flow as signoff does (the
-flow works in build/flow, about 90 s on 2 cores). `make datasheet` fails, naming the input,
-when the signoff run, a record or a docstring of model/stage.py is missing or unreadable.
+`make testmode` runs the test-mode bench, `make mc` runs the pedestal's fixed-seed mismatch
+run (200 samples at typical by default, `CORNER=NAME SAMPLES=N` for another corner, `JOBS=N`
+sets the cores), `make pairs` runs the kit pair-mismatch runs that sized the matched devices,
+and `make crossings` runs the crossings. `make sequencer-bench` and `make flow` run the
+sequencer bench and the flow as signoff does (the flow works in build/flow, about 90 s on 2
+cores). `make datasheet` fails, naming the input, when the signoff run, a record or a
+docstring of model/stage.py is missing or unreadable.
 
-`make layout` draws every drawn leaf (sampling_core, amplifier, level_shifter) with the kit's
-Magic device generators, merges the amplifier's extracted fingers, runs `signoff run
-signoff/LEAF.toml` for each (DRC, LVS, extraction and its row), and runs the sim bench again
-on the stage with the three leaves extracted. The core is 104.1 x 118.0 um: its 16 cap_cmim
-units sit in a 4 x 4 common centroid inside a ring of 20 dummies, and its switches share
-one guard ring below them. The amplifier is 103.4 x 145.0 um: its input pair is a two-row
-common centroid with dummy units at both row ends, its 22 sink units a 4 x 6 array with the
-CMG units in the middle rows, and its CMFB switches and capacitors are mirrored about the
-centre line below the output stage, with static buses between the floating CMFB nodes. The
-level shifter is 21.0 x 17.4 um with its two halves mirrored. `make layout-png` writes
-doc/LEAF.png for each drawn leaf from its built GDS (doc/sampling_core_layout.rst).
+`make layout` draws every leaf with the kit's Magic device generators, merges the extracted
+fingers of the amplifier and the bias, runs `signoff run signoff/LEAF.toml` for each (DRC,
+LVS, extraction and its row), and runs the sim bench again on the stage with every leaf
+extracted. The core is 104.1 x 118.0 um: its 16 cap_cmim units sit in a 4 x 4 common
+centroid inside a ring of 20 dummies, and its switches share one guard ring below them. The
+amplifier is 103.4 x 145.0 um: its input pair is a two-row common centroid with dummy units
+at both row ends, its 22 sink units a 4 x 6 array with the CMG units in the middle rows, and
+its CMFB switches and capacitors are mirrored about the centre line below the output stage,
+with static buses between the floating CMFB nodes. The bias is 93.1 x 72.2 um, with each
+mirror's unit beside its replica in one orientation, the PMOS units in one n-well. The level
+shifter is 21.0 x 17.4 um with its two halves mirrored. The test network is 16.1 x 18.8 um,
+with its bus switches mirrored about the centre line and its three Ct switches alike in one
+row. The detector is 96.7 x 95.2 um, with its matched pairs side by side, its slow nodes in
+shielded channels, and R1 as a serpentine of 40 equal rhigh segments with a dummy at each
+end; layout/rhigh_layers.py adds the nSD and EXTBlock layers that Magic does not write for
+rhigh. `make layout-png` writes doc/LEAF.png for each leaf from its built GDS
+(doc/sampling_core_layout.rst).
 
 ## Tools
 
