@@ -1114,8 +1114,12 @@ At fast, samples 1 and 19 of 20 of the pedestal bench lost the operating point: 
 stepping, source stepping and the transient fallback all failed, with NaN on the phase
 buffers' and the detector's nodes. With start values on the detector's rail-level nodes
 (START, START_B, GOOD, SENSE) sample 1 converged and sample 19 did not. With 1000 Newton
-iterations a gmin step (itl1) in place of 100, gmin stepping converged in both, with no
-start value added, so the stage fixture sets itl1.
+iterations (itl1) in place of 100, gmin stepping converged in both, with no start value
+added. At 1000, sample 6 of 30 at slow_hot still fell back to a transient operating point
+(make mc CORNER=slow_hot), and start values on the detector's nodes or on the bias lines
+did not help. At 5000 it converged by gmin stepping, and the stage fixture now sets itl1 to
+5000. The 30 fast samples came out the same to the last digit at 1000 and 5000, and at
+slow_hot only samples 6 and 26 moved, by 0.6 and 0.5 uV.
 
 Truncation error with XSPICE devices
 ------------------------------------

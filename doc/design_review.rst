@@ -203,11 +203,14 @@ analog leaf extracted.
      - At fast and slow_hot one pedestal sample of 20 lost its operating point (NaN on the
        phase buffers' nodes).
      - medium
-     - The stage benches allow the operating point 1000 Newton iterations (itl1) in place of
-       100, which converged both of the 20 samples at fast that had failed (1 and 19), with
-       no start value that depends on the draw. make mc takes a CORNER setting.
-     - make mc at typical (200 samples), fast and slow_hot (30 samples each) with every
-       analog leaf extracted: MC_RESULTS. Fixed.
+     - The stage benches allow the operating point 5000 Newton iterations (itl1) in place of
+       100, which converged the samples at fast that had failed (1 and 19) and a slow_hot
+       sample that fell back to a transient operating point at 1000, with no start value
+       that depends on the draw. make mc takes a CORNER setting.
+     - make mc with every analog leaf extracted, every sample with a value and its own
+       operating point: typical, 200 samples, mean +0.023 mV, sigma 0.802 mV, abs(mean) + 3
+       sigma 2.43 mV; fast, 30 samples, +0.113 mV, 1.031 mV, 3.21 mV; slow_hot, 30 samples,
+       +0.119 mV, 0.965 mV, 3.01 mV, against 5 mV. Fixed.
    * - R24 open-loop gain at the lowest output
      - 66 dB at a 0.28 V output is missed at the hot corners.
      - low
