@@ -97,16 +97,6 @@ proc place {cell name x y} {
     identify $name
 }
 
-proc ring {type x y width height} {
-    box position ${x}um ${y}um
-    if {$type eq "p"} {
-        set rules {plus_diff_type psd plus_contact_type psc sub_type psub}
-    } else {
-        set rules {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    }
-    sg13g2::guard_ring $width $height [dict merge $sg13g2::ruleset $rules]
-}
-
 # device records: cell, centre, fingers, length, finger width
 proc mos {name cell x y nf l w} {
     place $cell $name $x $y

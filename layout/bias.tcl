@@ -54,16 +54,6 @@ proc vwire {layer x y0 y1 {width 0.4}} {
     rect $layer [expr {$x - $h}] [expr {min($y0, $y1) - $h}] [expr {$x + $h}] [expr {max($y0, $y1) + $h}]
 }
 
-proc ring {type x y width height} {
-    box position ${x}um ${y}um
-    if {$type eq "p"} {
-        set rules {plus_diff_type psd plus_contact_type psc sub_type psub}
-    } else {
-        set rules {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    }
-    sg13g2::guard_ring $width $height [dict merge $sg13g2::ruleset $rules]
-}
-
 # device records: centre, fingers, length, finger width
 proc mos {name cell x y nf l w} {
     getcell $cell child 0 0 parent ${x}um ${y}um

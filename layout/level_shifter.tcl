@@ -16,31 +16,9 @@ set bottom -8.2
 
 source layout/helpers/draw.tcl
 
-# Paint a via of the smallest size with its metals, the lower one along y and the upper
-# along x. Metal1 needs 5 nm more round Via1 than the other metals.
-proc via {k x y} {
-    set grow [expr {$k == 1 ? 0.005 : 0}]
-    rect m$k [expr {$x - 0.1 - $grow}] [expr {$y - 0.15 - $grow}] [expr {$x + 0.1 + $grow}] [expr {$y + 0.15 + $grow}]
-    rect m[expr {$k + 1}] [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-    rect via$k [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # vertical and horizontal wires of width 0.2 um
 proc vwire {layer x y0 y1} { rect $layer [expr {$x - 0.1}] [expr {min($y0, $y1)}] [expr {$x + 0.1}] [expr {max($y0, $y1)}] }
 proc hwire {layer y x0 x1} { rect $layer [expr {min($x0, $x1)}] [expr {$y - 0.1}] [expr {max($x0, $x1)}] [expr {$y + 0.1}] }
-
-# Place a device with its diffusion centred on (x, y). A device with its gate contact on
-# one end only is drawn 0.095 um off its cell origin, away from that contact.
-proc place {cell name x y {flip 0} {contact both}} {
-    set shift [dict get {both 0 top 0.095 bottom -0.095} $contact]
-    if {$flip} {
-        getcell $cell h child 0 0 parent ${x}um [expr {$y + $shift}]um
-    } else {
-        getcell $cell child 0 0 parent ${x}um [expr {$y + $shift}]um
-    }
-    identify $name
-    select clear
-}
 
 # generate the PDK devices
 cellname create level_shifter

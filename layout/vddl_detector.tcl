@@ -67,15 +67,6 @@ set trunk_pitch 0.8
 
 source layout/helpers/draw.tcl
 
-# Paint a via of the smallest size with its metals, the lower one along y and the upper
-# along x. Metal1 needs 5 nm more round Via1 than the other metals.
-proc via {k x y} {
-    set grow [expr {$k == 1 ? 0.005 : 0}]
-    rect m$k [expr {$x - 0.1 - $grow}] [expr {$y - 0.15 - $grow}] [expr {$x + 0.1 + $grow}] [expr {$y + 0.15 + $grow}]
-    rect m[expr {$k + 1}] [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-    rect via$k [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 proc vwire {layer x y0 y1} { rect $layer [expr {$x - 0.1}] [expr {min($y0, $y1)}] [expr {$x + 0.1}] [expr {max($y0, $y1)}] }
 proc hwire {layer y x0 x1} { rect $layer [expr {min($x0, $x1)}] [expr {$y - 0.1}] [expr {max($x0, $x1)}] [expr {$y + 0.1}] }
 
