@@ -184,4 +184,4 @@ C {lab_pin.sym} 1820 780 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 750 0 1 {name=l117 sig_type=std_logic lab=VSS}
 T {HOLD stays high until VDDL passes VEB of Q1, plus the step from M11 to M12, plus the offset of the pair M15 and M16.} -60 1250 0 0 0.2 0.2 {}
 T {Both steps are ratios of like PMOS devices, so their threshold cancels, and VEB moves only 1 mV between the corners.} -60 1280 0 0 0.2 0.2 {}
-T {Release 0.88 to 0.98 V and 0.10 uA at fast over the corners and crossings (vddl_detector bench).} -60 1310 0 0 0.2 0.2 {}
+T {Release 0.88 to 0.98 V and 0.12 uA at fast over the corners and crossings (vddl_detector bench).} -60 1310 0 0 0.2 0.2 {}
