@@ -126,18 +126,19 @@ build/merged/%.spice: build/%.gds build/%.spice layout/merge_fingers.py
 	@test -s build/extracted/$*.spice || { echo "signoff extract wrote no build/extracted/$*.spice"; exit 1; }
 	python3 layout/merge_fingers.py $(MERGE_OPTIONS) build/extracted/$*.spice $@
 
-# The leaf configurations are short and run side by side, two cores each, with their logs
-# printed in turn; the stage's configuration then takes every core.
+# The leaf configurations are short and run beside the stage's, two cores each at the
+# lowest priority, so that they take the cores that the stage's last long runs leave idle;
+# their logs are printed in turn once all have ended.
 LEAF_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 check: netlist rtl $(STAGE_LAYOUT) test sequencer-test
-	@status=0; for config in $(LEAF_CONFIGS); do \
-	  log=build/check/$$(basename $$config .toml); mkdir -p build/check; \
-	  { signoff run -j 2 $$config > $$log.log 2>&1; echo $$? > $$log.status; } & done; wait; \
+	@status=0; mkdir -p build/check; for config in $(LEAF_CONFIGS); do \
+	  log=build/check/$$(basename $$config .toml); rm -f $$log.log $$log.status; \
+	  { nice -n 19 signoff run -j 2 $$config > $$log.log 2>&1; echo $$? > $$log.status; } & done; \
+	echo "== signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; wait; \
 	for config in $(LEAF_CONFIGS); do log=build/check/$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat $$log.log; \
 	  test "$$(cat $$log.status)" = 0 || status=1; done; \
-	echo "== signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 # sequencer bench and stock OpenROAD flow, as signoff runs them

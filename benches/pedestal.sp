@@ -34,7 +34,9 @@ set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save az tx sample col hold_p hold_n
-tran 2n 1.7u
+* The held outputs are read 25 ns after SAMPLE falls at 1.60 us; the run stops before AZ
+* closes for the next row.
+tran 2n 1.64u
 wrdata pedestal.dat az tx sample col hold_p hold_n
 .endc
 .end

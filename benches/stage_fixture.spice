@@ -23,7 +23,12 @@ xbench col outp outn hold_p hold_n tbusp tbusn vt1 vt2 az cmr1 cmr2 pd clamp tbu
 * mismatch samples at fast, with NaN on the phase buffers' and the detector's nodes, and
 * with 1000 one of 30 samples at slow_hot fell back to a transient operating point. With
 * 5000, gmin stepping converged in all three.
-.options itl1=5000
+* Skip the first plain Newton pass (noopiter) and start with gmin stepping: the plain pass
+* failed in 55 of the 72 bench runs of one sign-off run and cost its 5000 iterations each,
+* 130 s of the power bench's 790 s at typical. The operating point is the same: the power
+* bench's figure, two pedestal samples at typical and the first 20 at fast came out the
+* same to the last digit (design notes, "Operating point without the plain Newton pass").
+.options itl1=5000 noopiter
 
 * Before the sequencer's reset reaches the stage, its CMFB loop is open and the outputs
 * have no defined level, so Newton can fail on them. These start values hold only for the

@@ -1121,6 +1121,27 @@ did not help. At 5000 it converged by gmin stepping, and the stage fixture now s
 5000. The 30 fast samples came out the same to the last digit at 1000 and 5000, and at
 slow_hot only samples 6 and 26 moved, by 0.6 and 0.5 uV.
 
+Operating point without the plain Newton pass
+---------------------------------------------
+
+The CI run of the drawn stage took 33.5 minutes on 8 cores, over its 30. In 55 of the 72
+bench runs of signoff/firn_hold.toml the operating point's plain Newton pass failed after
+its 5000 iterations (itl1) before gmin stepping converged, so every stage bench paid 5000
+wasted iterations: the power bench's op took 39085 - 33204 = 5881 of its iterations and
+about 130 s of 790 s at typical. Cause: the stage has no operating point that plain Newton
+reaches from zero, only one that gmin stepping reaches. Fix: the stage fixture sets
+noopiter, which starts with gmin stepping and keeps itl1 = 5000 for its last step. Runs
+(`signoff sim signoff/firn_hold.toml BENCH --corner NAME`, each alone with others beside it):
+the power bench at typical took 677 s against 806 s with the same 0.48396 mW; two pedestal
+samples at typical, the first 20 at fast and the first 6 at slow_hot (sample 6 being the one
+that needed 5000 iterations) gave the recorded pedestals of doc/records to the printed digit.
+The same run showed that the pedestal bench's last 60 ns, after the held outputs are read
+25 ns past SAMPLE falling, took 175 of its 3371 time points; it now stops at 1.64 us.
+Setting xtrtol to 5, a maximum step of 5 ns or itl4 = 40 left the pedestal bench's time
+unchanged (its rejected points come from the truncation error at the phase and clock
+edges), and trapezoidal integration saved 13% but moved the pedestal by 4 uV, so the
+pedestal bench keeps Gear and the mismatch records stand.
+
 Truncation error with XSPICE devices
 ------------------------------------
 
