@@ -206,7 +206,9 @@ analog leaf extracted.
      - The stage benches allow the operating point 5000 Newton iterations (itl1) in place of
        100, which converged the samples at fast that had failed (1 and 19) and a slow_hot
        sample that fell back to a transient operating point at 1000, with no start value
-       that depends on the draw. make mc takes a CORNER setting.
+       that depends on the draw. The operating point starts with gmin stepping (noopiter),
+       which skips the plain Newton pass that failed in every stage bench and gave the
+       recorded samples to the printed digit (design notes). make mc takes a CORNER setting.
      - make mc with every analog leaf extracted, every sample with a value and its own
        operating point: typical, 200 samples, mean +0.023 mV, sigma 0.802 mV, abs(mean) + 3
        sigma 2.43 mV; fast, 30 samples, +0.113 mV, 1.031 mV, 3.21 mV; slow_hot, 30 samples,

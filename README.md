@@ -36,32 +36,31 @@ doc/datasheet.md is the datasheet.
 
 ## Results
 
-Figures from `signoff run signoff/firn_hold.toml` on 2026-12-23 on this design, with
-sampling_core, amplifier and level_shifter extracted from their layouts and bias,
-test_network and vddl_detector on their schematics (xschem netlists, kit models), with the
-estimated wire loads of the routes between leaves. The same figures came out of `.ci/run`
-on a clean clone (CI time, below). The model rows compare the model with the transistors,
-and the sequencer and flow rows come from Icarus and OpenROAD. Corners, in this order in
-each row: typical (tt, 3.3 V, 27 C, VDDL 1.2 V), slow (ss, 3.0 V, -20 C, VDDL 1.08 V,
-passives wcs), slow_hot (ss, 3.0 V, 85 C, VDDL 1.08 V, passives wcs) and fast (ff, 3.6 V,
-85 C, VDDL 1.32 V, passives bcs).
+Figures from `signoff run signoff/firn_hold.toml` in the CI run of 2026-12-24 on this design,
+with every analog leaf extracted from its layout (sampling_core, amplifier, bias,
+level_shifter, test_network and vddl_detector) and the estimated wire loads of the routes
+between leaves. The model rows compare the model with the transistors, and the sequencer
+and flow rows come from Icarus and OpenROAD. Corners, in this order in each row: typical
+(tt, 3.3 V, 27 C, VDDL 1.2 V), slow (ss, 3.0 V, -20 C, VDDL 1.08 V, passives wcs), slow_hot
+(ss, 3.0 V, 85 C, VDDL 1.08 V, passives wcs) and fast (ff, 3.6 V, 85 C, VDDL 1.32 V,
+passives bcs).
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | gain | 1.97 to 2.03 | 2.0027 / 2.0009 / 2.0006 / 2.0048 | sim |
-| settling to 0.1% | 200 ns max | 123.3 / 119.2 / 153.5 / 130.1 ns | sim |
-| function (level error) | 30 mV max | 1.31 / 0.75 / 0.93 / 2.55 mV | sim |
+| settling to 0.1% | 200 ns max | 122.9 / 119.9 / 153.6 / 130.3 ns | sim |
+| function (level error) | 30 mV max | 1.14 / 0.68 / 0.86 / 2.41 mV | sim |
 | pedestal | -5 to 5 mV | abs(mean) + 3 sigma 3.00 mV, 30 of 30 samples | pedestal, typical |
-| wake | 2 us max | 1.49 us at every corner | wake |
+| wake | 2 us max | 1.49 / 1.49 / 1.49 / 1.49 us | wake |
 | test step VT1 error | -3 to 3 % | -0.18 / -0.18 / -0.13 / -0.19 % | testmode |
 | test step VT2 error | -3 to 3 % | -0.20 / -0.19 / -0.17 / -0.21 % | testmode |
-| sleep current | 2 uA max at fast | 1.47 uA | sleep, fast |
+| sleep current | 2 uA max at fast | 1.48 uA | sleep, fast |
 | active power | 0.6 mW max at typical | 0.484 mW | power, typical |
-| loop phase margin | 60 deg min | 65.9 / 66.0 / 66.8 / 65.4 deg | stability |
-| CM phase margin | 45 deg min | 80.4 / 80.5 / 80.5 / 80.4 deg | stability |
-| startup | 2 us max | 0.33 / 0.34 / 0.37 / 0.31 us | startup |
+| loop phase margin | 60 deg min | 65.8 / 66.0 / 66.8 / 65.4 deg | stability |
+| CM phase margin | 45 deg min | 80.5 / 80.6 / 80.6 / 80.5 deg | stability |
+| startup | 2 us max | 0.33 / 0.35 / 0.37 / 0.32 us | startup |
 | input noise (stretch) | 350 uV max | 248 / 222 / 264 / 280 uV, from .noise | noise |
-| model gain against the transistors | -0.5 to 0.5 % | -0.010 / -0.015 / -0.001 / -0.002 % | model |
+| model gain against the transistors | -0.5 to 0.5 % | -0.010 / -0.015 / -0.001 / -0.001 % | model |
 | linearity over 0.6 V (stretch), on the model | 2 mV max at slow | 0.021 mV | model, slow |
 | sequencer testbench failures | 0 max | 0 (RTL and gates) | sequencer |
 | sequencer outputs unknown after reset | 0 max | 0 (16 input cases, RTL and gates) | sequencer |
@@ -69,10 +68,11 @@ passives wcs), slow_hot (ss, 3.0 V, 85 C, VDDL 1.08 V, passives wcs) and fast (f
 | setup slack, slow and fast Liberty, 5% derate | 0 ns min | 37.06 ns | flow |
 | hold slack, slow and fast Liberty, 5% derate | 0 ns min | 0.178 ns | flow |
 
-The pedestal's 30 samples on the merged amplifier draw the kit's width and length mismatch
-(3 nm on each device) once for each merged group rather than once for each unit, so they
-overstate that part of the mismatch. Its sigma was 0.52 mV with the schematic amplifier and
-two CMG units a side in the last run before the amplifier was drawn.
+The pedestal is judged on the one zero-input row right after the wake. Its 30 samples run
+on the merged amplifier, which draws the kit's width and length mismatch (3 nm on each
+device) once for each merged group rather than once for each unit, so they overstate that
+part of the mismatch. Its sigma was 0.52 mV with the schematic amplifier in the last run
+before the amplifier was drawn.
 
 The model bench fits the model from block simulations at each corner and compares its gain
 with a four-row run of the whole stage on transistors at the same corner. The model carries
@@ -88,18 +88,18 @@ The project's own rows, in signoff/firn_hold.toml:
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | open-loop gain, one output at 0.28 V | 66 dB min | 66.6 / 68.7 / 62.2 / 62.7 dB, not met (out of reach, pending) | stability |
-| held output common mode | 5 mV max | 0.89 / 0.61 / 0.84 / 1.83 mV | sim |
-| highest output while VDDL is absent | 1.32 V max | 0.607 / 0.668 / 0.600 / 0.600 V | poweron |
-| largest current from VT1 or VT2 through power-on, wake and one row | 1 uA max | 0.109 / 0.238 / 0.048 / 0.044 uA | poweron |
-| first row after power-on, level error | 30 mV max | 4.08 / 3.74 / 4.88 / 5.06 mV | poweron |
-| VDDL-good release | 0.85 to 1.0 V | 0.927 / 0.941 / 0.883 / 0.932 V | vddl_detector |
-| VDDL-good assert | 0.7 V min | 0.869 / 0.890 / 0.816 / 0.865 V | vddl_detector |
-| detector current | 0.2 uA max at fast | 0.10 uA | vddl_detector, fast |
+| held output common mode | 5 mV max | 0.72 / 0.54 / 0.76 / 1.68 mV | sim |
+| highest output while VDDL is absent | 1.32 V max | 0.600 / 0.652 / 0.600 / 0.600 V | poweron |
+| largest current from VT1 or VT2 through power-on, wake and one row | 1 uA max | 0.202 / 0.181 / 0.117 / 0.270 uA | poweron |
+| first row after power-on, level error | 30 mV max | 3.91 / 3.67 / 4.80 / 4.86 mV | poweron |
+| VDDL-good release | 0.85 to 1.0 V | 0.931 / 0.944 / 0.888 / 0.938 V | vddl_detector |
+| VDDL-good assert | 0.7 V min | 0.869 / 0.889 / 0.816 / 0.865 V | vddl_detector |
+| detector current | 0.2 uA max at fast | 0.12 uA | vddl_detector, fast |
 | dummy timing (AZ_B rises after AZ falls) | 0 ns min | 0.111 / 0.167 / 0.190 / 0.074 ns | level_shifter |
-| highest output through eight over-range rows | 1.32 V max | 1.312 / 1.283 / 1.303 / 1.336 V, not met at fast (pending) | overrange |
-| zero row after the band, difference against 2 x input | 1 mV max | 0.064 / 0.040 / 0.169 / 0.066 mV | overrange |
-| zero row after the band, common mode | 5 mV max | 1.68 / 0.98 / 2.25 / 1.27 mV | overrange |
-| rows after the band, level error | 30 mV max | 1.71 / 1.00 / 2.33 / 1.31 mV | overrange |
+| highest output through eight over-range rows | 1.32 V max | 1.312 / 1.282 / 1.303 / 1.336 V, not met at fast (pending) | overrange |
+| zero row after the band, difference against 2 x input | 1 mV max | 0.069 / 0.042 / 0.174 / 0.076 mV | overrange |
+| zero row after the band, common mode | 5 mV max | 1.88 / 1.40 / 2.54 / 1.36 mV | overrange |
+| rows after the band, level error | 30 mV max | 1.92 / 1.42 / 2.63 / 1.40 mV | overrange |
 
 The over-range bench runs eight rows with the pixel fully discharged, then a zero row and a
 full-scale row. The bench pixel's PMOS transfer switch stops its diffusion near threshold,
@@ -109,58 +109,74 @@ in the amplify phase leaves no common-mode error for the rows after it (design n
 "Common-mode memory after over-range rows").
 
 Each drawn leaf has its own configuration of kind analog, with DRC, LVS, extraction and one
-row on the leaf alone at the four corners, and each ended SIGNOFF PASS:
+row on the leaf alone at the four corners, and each ended SIGNOFF PASS in the same CI run:
 
-| Leaf | Size | Row | Figure |
-|---|---|---|---|
-| sampling_core | 104.1 x 118.0 um | charge ratio Cs/Cf of each side, 2.000 within 0.3% | 1.9995 to 2.0000 |
-| amplifier | 103.4 x 145.0 um | loop phase margin in the reset configuration with the bias block, the core's Cs and Ct and the ADC load, 60 deg min | 66.0 / 66.3 / 67.0 / 65.5 deg |
-| level_shifter | 21.0 x 17.4 um | dummy timing at the AZ load, 0 ns min | 0.111 / 0.167 / 0.190 / 0.074 ns |
+| Leaf | Size | Netlist simulated | Row | Figure |
+|---|---|---|---|---|
+| sampling_core | 104.1 x 118.0 um | signoff's extraction | charge ratio Cs/Cf of each side, 2.000 within 0.3% | 1.9995 to 2.0000 |
+| amplifier | 103.4 x 145.0 um | fingers merged, 33 devices for 318 fingers | loop phase margin in the reset configuration with the bias block, the core's Cs and Ct and the ADC load, 60 deg min | 66.0 / 66.3 / 67.0 / 65.5 deg |
+| bias | 93.1 x 72.2 um | fingers merged, 27 devices for 168 fingers | start-up to every bias line within 1% with the amplifier as its load, 2 us max | 0.307 / 0.322 / 0.349 / 0.294 us |
+| level_shifter | 21.0 x 17.4 um | signoff's extraction | dummy timing at the AZ load, 0 ns min | 0.111 / 0.167 / 0.190 / 0.074 ns |
+| test_network | 16.1 x 18.8 um | signoff's extraction | difference between the loads it adds to OUTP and OUTN, 1 fF max | 2e-5 fF at every corner (5.7 fF on each output) |
+| vddl_detector | 96.7 x 95.2 um | Magic's extraction without the rhigh body nodes | VDDL-good release, 0.85 to 1.0 V | 0.931 / 0.944 / 0.888 / 0.938 V |
 
-The amplifier's row runs on its merged extraction, the netlist that the stage benches use,
-because signoff's per-finger netlist lost its operating point at the slow corner (design
-notes, "Operating point of the per-finger amplifier"). signoff's LVS still compares the
-drawn layout with the schematic. The sink array is four rows of six units, the widest row
-that fits the core's width, and the unit plans are variables at the top of
-layout/amplifier.tcl.
+Every leaf fits within the core's width, so the stage can stack into one column slice. The
+amplifier and the bias run on their extractions with the parallel fingers of each group
+merged into one device with m, every capacitor kept (layout/merge_fingers.py), because
+signoff's per-finger netlists lost the operating point (amplifier loop bench at slow, stage
+sim bench at typical with the per-finger bias) and ran twice as long. The bias merges to
+exactly its 27 schematic devices, while the amplifier's groups still join units that share
+nets. signoff's LVS compares every drawn layout with its schematic, and its pex check holds
+each merged netlist to Magic's capacitance. The test network's limit is 1 fF because a load
+difference of 1 fF turns a 0.32 V output step into at most 0.32 mV of common mode on the
+0.5 pF ADC capacitor, a tenth of what the fast corner leaves of the 5 mV common-mode row.
 
-Five planted faults stand as patches that signoff applies to a copy (tests/faults/). Four
-were caught in the CI run, and wide_cascode is a listed miss:
+Six planted faults stand as patches that signoff applies to a copy (tests/faults/). Four
+were caught in the CI run, and wide_cascode and vbnc_diode_width are listed misses:
 
 | Fault | Slip | Row that catches it | Result under the fault |
 |---|---|---|---|
-| wide_cascode | NMOS cascodes drawn 1280 um wide instead of 128 um in the amplifier's schematic | loop_stability | not run: the stage now simulates the drawn amplifier, so signoff refuses the patched schematic; listed in signoff/pending (it gave 55.4 to 57.0 deg against 60 deg on the schematic amplifier) |
-| vbnc_diode_width | bias block's VBNC diode drawn 0.6 um wide instead of 6 um, so the cascodes leave saturation at the low output and the model's A(Vout) collapses there | gain | 1.9301 to 1.9807, three corners below 1.97 |
+| wide_cascode | NMOS cascodes drawn 1280 um wide instead of 128 um in the amplifier's schematic | loop_stability | not run: the stage simulates the drawn amplifier, so signoff refuses the patched schematic; listed in signoff/pending (it gave 55.4 to 57.0 deg against 60 deg on the schematic amplifier) |
+| vbnc_diode_width | bias block's VBNC diode drawn 0.6 um wide instead of 6 um, so the cascodes leave saturation at the low output and the model's A(Vout) collapses there | gain | not run: the stage simulates the drawn bias, so signoff refuses the patched schematic; listed in signoff/pending (it gave 1.9301 to 1.9807, three corners below 1.97, on the schematic bias) |
 | pixel_reset_with_az | PIXEL_RESET released on the edge where AZ opens | sequencer_bench | 104 failures |
 | ct_unit_in_cf | an OUTP unit drawn where a Ct unit belongs in the core, so one side has three Cf units (signoff/sampling_core.toml) | charge_ratio | Cs/Cf 1.3333 on that side against 2.000 within 0.3% |
 | amplifier_sink_on_foldn | a FOLDP sink unit drawn on FOLDN in the amplifier's sink plan (signoff/amplifier.toml) | lvs | nine VBN sink units on FOLDN and seven on FOLDP against eight each |
+| test_network_tv2_gate_on_tv1 | the TV2 switch's gate strapped to the TV1 line in the test network (signoff/test_network.toml) | lvs | port TV1 has one gate too many and TV2 one too few |
 
-`make mc`, the pedestal's 200-sample fixed-seed mismatch run at typical, was not run again
-on this design. Its record is from the design before the CMFB refresh moved into reset,
-before three sink units a side went to CMG, and before the amplifier and the shifter were
-drawn. On the schematic with the core extracted it gave abs(mean) + 3 sigma 2.07 mV against 5 mV (mean +0.10 mV, sigma
-0.66 mV, samples from -1.63 to +2.19 mV, column step within -0.16 to +0.14 mV). All 200
-samples gave a value and none needed the transient fallback. It was run on 2026-12-23 on
-this design with `make mc JOBS=3` beside other runs, in about 100 minutes, and its samples
-are in doc/records/pedestal_mc.csv. The record step was run again by hand with the same
-command after its first try stopped on a missing doc/records folder, which it now makes.
+`make mc CORNER=NAME SAMPLES=N` runs the pedestal's fixed-seed mismatch run at one corner
+and writes its samples to doc/records/pedestal_mc.csv at typical and
+doc/records/pedestal_mc_NAME.csv elsewhere. With every analog leaf extracted it gave:
+
+| Corner | Samples | Mean | Sigma | abs(mean) + 3 sigma | Range |
+|---|---|---|---|---|---|
+| typical | 200 | +0.023 mV | 0.802 mV | 2.43 mV | -2.28 to +2.32 mV |
+| fast | 30 | +0.113 mV | 1.031 mV | 3.21 mV | -2.29 to +2.01 mV |
+| slow_hot | 30 | +0.119 mV | 0.965 mV | 3.01 mV | -2.04 to +1.95 mV |
+
+Every sample gave a value, each on an operating point of its own with no transient
+fallback. The runs were made on 2026-12-24 with `make mc JOBS=4` at typical (about 80
+minutes) and `JOBS=3` at fast and slow_hot, beside other runs. The typical run was made
+with the operating point allowed 1000 Newton iterations, before the limit went to 5000 for
+a slow_hot sample that needed more (design notes, "Pedestal samples at the hot corners").
+At 5000 the fast run's samples came out the same to the last digit. The CI row runs the
+first 30 of the 200 samples at typical.
 
 `make model-records` and `make model-temperature` write the model's records in doc/records/
 (the four CI corners, and the gain from -20 to 85 C at the typical, slow and fast process
-corners). doc/model.rst gives their figures and runs. They were rerun on 2026-12-23 on this design
-with the three leaves extracted. The model's gain stays within 2.00256 to 2.00270 at typical,
-2.00081 to 2.00090 at slow and 2.00493 to 2.00505 at fast process over temperature.
+corners). doc/model.rst gives their figures and runs. They were rerun on 2026-12-24 with
+every analog leaf extracted. The model's gain stays within 2.00256 to 2.00270 at typical,
+2.00081 to 2.00090 at slow and 2.00493 to 2.00505 at fast process over temperature, and it
+agrees with the transistors within 0.015% at the four corners.
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges,
-outside CI. doc/crossings.rst records each result with its run, with the three leaves
+outside CI. doc/crossings.rst records each result with its run, with every analog leaf
 extracted. Every row is met at every crossing except the open-loop gain at the three
-crossings at 85 C (62.4 to 62.7 dB), and the vddl_detector bench stopped with "timestep too
-small" at four of the six crossings, which is listed in signoff/pending. The smallest loop
-margin is 62.7 degrees (slow_bcs) and the smallest dummy timing 0.067 ns (fast_cold_high).
+crossings at 85 C (62.4 to 62.7 dB). The smallest loop margin is 62.7 degrees (slow_bcs),
+the smallest dummy timing 0.067 ns (fast_cold_high), and the detector releases between
+0.882 V (fast_wcs) and 0.980 V (slow_bcs).
 
 `signoff sim` words each row as met "on the schematic" even where leaves are extracted; its
-last line names the cells simulated from their schematics, and sampling_core, amplifier and
-level_shifter are not among them.
+last line names the cells simulated from their schematics, and no analog leaf is among them.
 
 Left out, and not run: the flow's GDS of the sequencer has not been through the kit's DRC,
 and the flow's own `make lvs`, which fails as installed, is not run (the flow bench checks
@@ -168,13 +184,15 @@ routing, timing and the routed netlist in simulation only). In the stability and
 benches and the model's amplifier decks, the open-loop copies of the amplifier have their
 output common mode set at DC by a controlled source through 1 to 100 Gohm in place of the
 stage's own common-mode loop. The sim, wake, power, poweron, sleep, pedestal, testmode and
-model_stage benches run the whole stage with its own loop.
+model_stage benches run the whole stage with its own loop. The routes between leaves are
+not drawn yet and stay estimated wire loads in spice/firn_hold.spice.
 
 The rows not met are listed with their figures in signoff/pending, which `make check`
 prints: the open-loop gain at the lowest output (out of reach, with its three attempts
-under out_of_reach in signoff/firn_hold.toml), the highest output of the over-range band at
-fast, and the detector bench at four crossings. The last `signoff run` result is the one to
-trust: the tables above are a record of single runs.
+under out_of_reach in signoff/firn_hold.toml) and the highest output of the over-range band
+at fast. The two circuit faults that patch a drawn leaf's schematic are listed there as
+misses too. The last `signoff run` result is the one to trust: the tables above are a record
+of single runs.
 
 ## Use
 
@@ -200,7 +218,7 @@ cores). `make datasheet` fails, naming the input, when the signoff run, a record
 docstring of model/stage.py is missing or unreadable.
 
 `make layout` draws every leaf with the kit's Magic device generators, merges the extracted
-fingers of the amplifier and the bias, runs `signoff run signoff/LEAF.toml` for each (DRC,
+fingers of the amplifier, the bias and the detector, runs `signoff run signoff/LEAF.toml` for each (DRC,
 LVS, extraction and its row), and runs the sim bench again on the stage with every leaf
 extracted. The core is 104.1 x 118.0 um: its 16 cap_cmim units sit in a 4 x 4 common
 centroid inside a ring of 20 dummies, and its switches share one guard ring below them. The
@@ -222,22 +240,21 @@ rhigh. `make layout-png` writes doc/LEAF.png for each leaf from its built GDS
 The project needs the machine's `signoff` command, the project's sign-off: `signoff run
 signoff/firn_hold.toml` judges every locked row of the specification on the benches in
 signoff/firn_hold.toml, and `signoff run signoff/LEAF.toml` each drawn leaf (sampling_core,
-amplifier, level_shifter). Only a
-last line of SIGNOFF PASS is signed off; anything else, whatever the rows above it say, is
-not. It also needs xschem, Magic, KLayout, ngspice 45 with the IHP SG13G2 kit under
-$PDK_ROOT, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME,
-Python 3 with NumPy, pytest and matplotlib, and make. `.ci/run`
-installs the packages and calls `make check`.
+amplifier, bias, level_shifter, test_network, vddl_detector). Only a last line of SIGNOFF
+PASS is signed off; anything else, whatever the rows above it say, is not. It also needs
+xschem, Magic, KLayout, ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog,
+Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy, pytest and
+matplotlib, and make. `.ci/run` installs the packages and calls `make check`.
 
-CI time: `.ci/run` prints "make check took N s" last. On 2026-12-23, on a clean clone with
-an empty HOME on this machine (8 cores, AMD EPYC), make check took 1398 s and `.ci/run`
-1402 s (23.4 minutes) in all, 8533 CPU-seconds (user and system). It ended SIGNOFF OPEN for
-firn_hold, with only items of signoff/pending open, and SIGNOFF PASS for amplifier,
-level_shifter and sampling_core, exit status 0. The spec check of firn_hold took 999 s and
-its three faults 312 s, and each leaf configuration took under a minute. Every bench run at
-one corner but these took 180 s or less under CI's load: the power bench 418 s, wake at fast
-192 s, sleep at fast 191 s, testmode at fast 190 s and at slow 185 s, and poweron at typical
-183 s. The aim of 3 minutes a bench run is missed there. The same machine ran the sim bench
-of the commit before this work at fast in 171 s with nothing else running, against 135 s in
-the CI run recorded for that commit, so part of the excess is the machine's speed on this
-day. The run on two cores was not repeated for this design.
+CI time: `.ci/run` prints "make check took N s" last. On 2026-12-24, on a clean clone with
+an empty HOME on this machine (8 cores), make check took 1371 s and `.ci/run` 22.9 minutes
+in all, 10419 CPU-seconds (173.6 user and 1.4 system CPU-minutes), within the 30 minutes.
+It ended SIGNOFF OPEN for firn_hold, with only items of signoff/pending open, and SIGNOFF
+PASS for every leaf, exit status 0. The spec check of firn_hold took 1319 s; the six leaf
+configurations ran beside it at the lowest priority. The run on 2 cores (taskset) was made
+only before the last changes to the benches' operating point and to make check, on
+2026-12-24 with other runs on the remaining cores: 88.9 minutes, 10500 CPU-seconds, over
+the 75 minutes allowed on 2 cores; it was not repeated. Bench runs at one corner over 3
+minutes under CI's load: the power bench 663 s, and the wake, over-range, sim, testmode,
+poweron and model benches and sleep at fast, 206 to 303 s; the aim of 3 minutes a bench run
+is missed there.

@@ -26,7 +26,7 @@ result on a two-wire analog test bus.
 
 ```
                  +------------------------+           +---------------------------+
- COL  ---------> | sampling_core (drawn)  | inn, inp  | amplifier                 | OUTP --+--> ADC 0.5 pF
+ COL  ---------> | sampling_core          | inn, inp  | amplifier                 | OUTP --+--> ADC 0.5 pF
  VREF ---------> | Cs 1 pF, Cf 0.5 pF and | --------> | PMOS-input folded cascode | OUTN --+--> ADC 0.5 pF
  test_network -> | Ct 0.5 pF on each side | <-------- | SC CMFB, outputs clamped  |        |
  (Ct bottom      | AZ switches and their  | OUTP,OUTN | to VCM in power-down      |   test_network
@@ -40,10 +40,13 @@ result on a two-wire analog test bus.
      --> PIXEL_RESET, TX (pixel row driver), SAMPLE (ADC), READY
 ```
 
-The analog leaves are xschem schematics (sampling_core, amplifier, bias, level_shifter,
-test_network, vddl_detector), joined in SPICE with the estimated wire loads between them.
-sampling_core, the capacitor array with the AZ switches and their dummies, is drawn. Its 16
-cap_cmim units of 250 fF stand in a 4 × 4 common-centroid array inside a ring of dummy units.
+The analog leaves (sampling_core, amplifier, bias, level_shifter, test_network,
+vddl_detector) are xschem schematics, each drawn in Magic with the kit's device generators,
+and every result below simulates their extracted netlists, joined in SPICE with the
+estimated wire loads of the routes between them. In sampling_core, the capacitor array with
+the AZ switches and their dummies, 16 cap_cmim units of 250 fF stand in a 4 × 4
+common-centroid array inside a ring of dummy units. Each leaf fits within the core's width
+of 104.1 um.
 
 ## Ports
 
@@ -130,54 +133,54 @@ are judged at these corners:
 
 ## Results
 
-The figures below are those of the last signoff run (`signoff run signoff/firn_hold.toml`, signoff 1.6c), read from build/signoff/firn_hold as written on 2026-12-23, whose verdict is OPEN. Each figure names the bench that made it. A row's worst figure is the one nearest its limit over the corners it is judged at.
+The figures below are those of the last signoff run (`signoff run signoff/firn_hold.toml`, signoff 1.6c), read from build/signoff/firn_hold as written on 2026-12-24, whose verdict is OPEN. Each figure names the bench that made it. A row's worst figure is the one nearest its limit over the corners it is judged at.
 
 | Row | Limit | Worst | Figures | Run, bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| closed-loop differential gain, 2.00 within 1.5%, on transistors with the extracted core (`gain`) | at least 1.97, at most 2.03 V/V | 2.0048 V/V at fast | typical 2.0027<br>slow 2.0009<br>fast 2.0048<br>slow_hot 2.0006 | signoff run, sim | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| untrimmed output-referred differential pedestal, \|mean\| plus three sigma over mismatch at typical (`pedestal`) | at least -5, at most 5 mV | -2.9958 mV at typical, 3sigma of 30 samples | typical, 3sigma of 30 samples: -2.9958 and 2.7284 | signoff run, pedestal | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| untrimmed output-referred differential pedestal, \|mean\| plus three sigma over mismatch at typical, 200 samples (`make mc`) | at least -5, at most 5 mV | 2.073 mV at typical | mean +0.099 mV, sigma 0.658 mV | make mc, pedestal | schematic, sampling_core extracted | record, outside signoff |
-| settling to 0.1% of a 0.6 V differential output step (`settling`) | at most 200 ns | 153.47 ns at slow_hot | typical 123.27<br>slow 119.24<br>fast 130.14<br>slow_hot 153.47 | signoff run, sim | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| wake from power-down to gain within 0.1% of its settled value (`wake`) | at most 2 us | 1.4914 us at slow | typical 1.4912<br>slow 1.4914<br>fast 1.4911<br>slow_hot 1.4914 | signoff run, wake | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| first test-mode step on the test bus against test voltage times Ct/Cf (`test_step_low`) | at least -3, at most 3 % | -0.18999 % at fast | typical -0.18224<br>slow -0.17721<br>fast -0.18999<br>slow_hot -0.12692 | signoff run, testmode | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| second test-mode step on the test bus against test voltage times Ct/Cf (`test_step_high`) | at least -3, at most 3 % | -0.20895 % at fast | typical -0.19682<br>slow -0.18921<br>fast -0.20895<br>slow_hot -0.17084 | signoff run, testmode | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| power-down supply current over both rails, bench reference excluded (`sleep_current`) | at most 2 uA | 1.4668 uA at fast | fast 1.4668 | signoff run, sleep | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| active power over both rails (`active_power`) | at most 0.6 mW | 0.48396 mW at typical | typical 0.48396 | signoff run, power | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| worst single-ended held output against 0.6 V plus or minus (reset minus signal), whole stage (`function_typical`) | at most 30 mV | 1.3082 mV at typical | typical 1.3082 | signoff run, sim | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| worst single-ended held output against 0.6 V plus or minus (reset minus signal), whole stage (`function`) | at most 30 mV | 2.5493 mV at fast | typical 1.3082<br>slow 0.74784<br>fast 2.5493<br>slow_hot 0.93387 | signoff run, sim | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| differential loop phase margin, worst of the reset and amplify configurations (`loop_stability`) | at least 60 deg | 65.405 deg at fast | typical 65.85<br>slow 66.037<br>fast 65.405<br>slow_hot 66.837 | signoff run, stability | schematic, sampling_core and amplifier extracted | met |
-| start-up of the self-biased bias block from a supply ramp, VDD at its corner value to every bias line within 1% of its settled value (`startup`) | at most 2 us | 0.36803 us at slow_hot | typical 0.32916<br>slow 0.34006<br>fast 0.31419<br>slow_hot 0.36803 | signoff run, startup | schematic, amplifier and level_shifter extracted | met |
-| common-mode loop phase margin, worst of the reset and amplify configurations (`cm_stability`) | at least 45 deg | 80.355 deg at typical | typical 80.355<br>slow 80.458<br>fast 80.359<br>slow_hot 80.54 | signoff run, stability | schematic, sampling_core and amplifier extracted | met |
-| model gain against the transistors at the same corner (`model_agreement`) | at least -0.5, at most 0.5 % | -0.014703 % at slow | typical -0.01014<br>slow -0.014703<br>fast -0.0016907<br>slow_hot -0.00099262 | signoff run, model | model | met |
+| closed-loop differential gain, 2.00 within 1.5%, on transistors with the extracted core (`gain`) | at least 1.97, at most 2.03 V/V | 2.0048 V/V at fast | typical 2.0027<br>slow 2.0009<br>fast 2.0048<br>slow_hot 2.0006 | signoff run, sim | every analog leaf extracted | met |
+| untrimmed output-referred differential pedestal, \|mean\| plus three sigma over mismatch at typical (`pedestal`) | at least -5, at most 5 mV | 2.9995 mV at typical, 3sigma of 30 samples | typical, 3sigma of 30 samples: -2.7789 and 2.9995 | signoff run, pedestal | every analog leaf extracted | met |
+| untrimmed output-referred differential pedestal, \|mean\| plus three sigma over mismatch at typical, 200 samples (`make mc`) | at least -5, at most 5 mV | 2.428 mV at typical | mean +0.023 mV, sigma 0.802 mV | make mc, pedestal | schematic, sampling_core extracted | record, outside signoff |
+| settling to 0.1% of a 0.6 V differential output step (`settling`) | at most 200 ns | 153.57 ns at slow_hot | typical 122.9<br>slow 119.89<br>fast 130.29<br>slow_hot 153.57 | signoff run, sim | every analog leaf extracted | met |
+| wake from power-down to gain within 0.1% of its settled value (`wake`) | at most 2 us | 1.4914 us at slow | typical 1.4912<br>slow 1.4914<br>fast 1.4911<br>slow_hot 1.4914 | signoff run, wake | every analog leaf extracted | met |
+| first test-mode step on the test bus against test voltage times Ct/Cf (`test_step_low`) | at least -3, at most 3 % | -0.19132 % at fast | typical -0.1834<br>slow -0.17821<br>fast -0.19132<br>slow_hot -0.12858 | signoff run, testmode | every analog leaf extracted | met |
+| second test-mode step on the test bus against test voltage times Ct/Cf (`test_step_high`) | at least -3, at most 3 % | -0.20974 % at fast | typical -0.19746<br>slow -0.18967<br>fast -0.20974<br>slow_hot -0.17179 | signoff run, testmode | every analog leaf extracted | met |
+| power-down supply current over both rails, bench reference excluded (`sleep_current`) | at most 2 uA | 1.4813 uA at fast | fast 1.4813 | signoff run, sleep | every analog leaf extracted | met |
+| active power over both rails (`active_power`) | at most 0.6 mW | 0.48396 mW at typical | typical 0.48396 | signoff run, power | every analog leaf extracted | met |
+| worst single-ended held output against 0.6 V plus or minus (reset minus signal), whole stage (`function_typical`) | at most 30 mV | 1.1383 mV at typical | typical 1.1383 | signoff run, sim | every analog leaf extracted | met |
+| worst single-ended held output against 0.6 V plus or minus (reset minus signal), whole stage (`function`) | at most 30 mV | 2.4051 mV at fast | typical 1.1383<br>slow 0.68227<br>fast 2.4051<br>slow_hot 0.85552 | signoff run, sim | every analog leaf extracted | met |
+| differential loop phase margin, worst of the reset and amplify configurations (`loop_stability`) | at least 60 deg | 65.404 deg at fast | typical 65.85<br>slow 66.037<br>fast 65.404<br>slow_hot 66.83 | signoff run, stability | schematic, sampling_core, amplifier and bias extracted | met |
+| start-up of the self-biased bias block from a supply ramp, VDD at its corner value to every bias line within 1% of its settled value (`startup`) | at most 2 us | 0.37499 us at slow_hot | typical 0.33259<br>slow 0.34952<br>fast 0.3171<br>slow_hot 0.37499 | signoff run, startup | schematic, amplifier, bias and level_shifter extracted | met |
+| common-mode loop phase margin, worst of the reset and amplify configurations (`cm_stability`) | at least 45 deg | 80.462 deg at typical | typical 80.462<br>slow 80.565<br>fast 80.463<br>slow_hot 80.636 | signoff run, stability | schematic, sampling_core, amplifier and bias extracted | met |
+| model gain against the transistors at the same corner (`model_agreement`) | at least -0.5, at most 0.5 % | -0.01473 % at slow | typical -0.009619<br>slow -0.01473<br>fast -0.00098953<br>slow_hot -0.00050736 | signoff run, model | model | met |
 | model gain against the transistors at the same corner, from model_agreement.csv (`make model-records`) | at least -0.5, at most 0.5 % | -0.015 % at slow |  | make model-records | model | record, outside signoff |
-| deviation from a fitted line over a 0.6 V differential output (`linearity`) | at most 2 mV | 0.020956 mV at slow | slow 0.020956 | signoff run, model | model | met, stretch row |
+| deviation from a fitted line over a 0.6 V differential output (`linearity`) | at most 2 mV | 0.020862 mV at slow | slow 0.020862 | signoff run, model | model | met, stretch row |
 | deviation from a fitted line over a 0.6 V differential output, from model_transfer_slow.csv (`make model-records`) | at most 2 mV | 0.021 mV at slow |  | make model-records | model | record, outside signoff |
-| input-referred noise, an estimate from .noise (`noise`) | at most 350 uV rms | 280.03 uV rms at fast | typical 248.41<br>slow 221.9<br>fast 280.03<br>slow_hot 263.52 | signoff run, noise | schematic, sampling_core and amplifier extracted | met, stretch row |
+| input-referred noise, an estimate from .noise (`noise`) | at most 350 uV rms | 280.03 uV rms at fast | typical 248.4<br>slow 221.9<br>fast 280.03<br>slow_hot 263.51 | signoff run, noise | schematic, sampling_core, amplifier and bias extracted | met, stretch row |
 | self-checking sequencer bench against its model (`sequencer_bench`) | at most 0 | 0 at typical | typical 0 | signoff run, sequencer | RTL and synthesised kit gates, in Icarus | met |
 | outputs left unknown after reset (`sequencer_reset`) | at most 0 | 0 at typical | typical 0 | signoff run, sequencer | RTL and synthesised kit gates, in Icarus | met |
 | violations after routing in the stock OpenROAD flow (`flow_violations`) | at most 0 | 0 at typical | typical 0 | signoff run, flow | routed block, in OpenROAD, and its netlist in Icarus | met |
 | worst setup slack at the slow and fast corners with a 5% derate (`setup_slack`) | at least 0 ns | 37.065 ns at typical | typical 37.065 | signoff run, flow | routed block, in OpenROAD, and its netlist in Icarus | met |
 | worst hold slack at the slow and fast corners with a 5% derate (`hold_slack`) | at least 0 ns | 0.1776 ns at typical | typical 0.1776 | signoff run, flow | routed block, in OpenROAD, and its netlist in Icarus | met |
-| highest OUTP or OUTN while VDD and VDDL come up in either order, until the sequencer's reset is released (`poweron_output`) | at most 1.32 V | 0.66765 V at slow | typical 0.60724<br>slow 0.66765<br>fast 0.60022<br>slow_hot 0.6002 | signoff run, poweron | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| largest current drawn from VT1 or VT2 through power-on, wake and one row; a short through the test switches draws about 100 uA (`poweron_test_current`) | at most 1 uA | 0.2381 uA at slow | typical 0.10923<br>slow 0.2381<br>fast 0.044088<br>slow_hot 0.04848 | signoff run, poweron | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| first row after power-on in either order, worst single-ended held output against 0.6 V plus or minus (reset minus signal) (`poweron_first_row`) | at most 30 mV | 5.0617 mV at fast | typical 4.0778<br>slow 3.7375<br>fast 5.0617<br>slow_hot 4.8767 | signoff run, poweron | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| VDDL, rising, at which the detector releases the safe state (`vddl_release`) | at least 0.85, at most 1 V | 0.88342 V at slow_hot | typical 0.92713<br>slow 0.94124<br>fast 0.93248<br>slow_hot 0.88342 | signoff run, vddl_detector | schematic, level_shifter extracted | met |
-| VDDL, falling, below which the detector forces the safe state again (`vddl_assert`) | at least 0.7 V | 0.8158 V at slow_hot | typical 0.86942<br>slow 0.88966<br>fast 0.86507<br>slow_hot 0.8158 | signoff run, vddl_detector | schematic, level_shifter extracted | met |
-| shifter outputs outside the safe state at VDDL 0.7 V, rising and falling, with their inputs against it, or not following their inputs once released (`vddl_safe_state`) | at most 0 | 0 at typical | typical 0<br>slow 0<br>fast 0<br>slow_hot 0 | signoff run, vddl_detector | schematic, level_shifter extracted | met |
-| detector current over both rails with VDDL at its corner value (`vddl_detector_current`) | at most 0.2 uA | 0.10152 uA at fast | fast 0.10152 | signoff run, vddl_detector | schematic, level_shifter extracted | met |
+| highest OUTP or OUTN through eight rows whose column falls towards 0 V, because the outputs drive the 1.2 V column ADC (`overrange_output`) | at most 1.32 V | 1.3358 V at fast | typical 1.3116<br>slow 1.2825<br>fast 1.3358<br>slow_hot 1.3027 | signoff run, overrange | every analog leaf extracted | missed |
+| zero row right after the band, held difference against 2 x its input difference (`overrange_zero_row_difference`) | at most 1 mV | 0.17361 mV at slow_hot | typical 0.06936<br>slow 0.04235<br>fast 0.076289<br>slow_hot 0.17361 | signoff run, overrange | every analog leaf extracted | met |
+| zero row right after the band, held common mode against 0.6 V (`overrange_zero_row_common_mode`) | at most 5 mV | 2.5423 mV at slow_hot | typical 1.8817<br>slow 1.3983<br>fast 1.3608<br>slow_hot 2.5423 | signoff run, overrange | every analog leaf extracted | met |
+| rows after the band, worst single-ended held output against 0.6 V plus or minus (reset minus signal) (`overrange_recovery`) | at most 30 mV | 2.6291 mV at slow_hot | typical 1.9164<br>slow 1.4194<br>fast 1.399<br>slow_hot 2.6291 | signoff run, overrange | every analog leaf extracted | met |
+| highest OUTP or OUTN while VDD and VDDL come up in either order, until the sequencer's reset is released (`poweron_output`) | at most 1.32 V | 0.65177 V at slow | typical 0.6002<br>slow 0.65177<br>fast 0.6002<br>slow_hot 0.60008 | signoff run, poweron | every analog leaf extracted | met |
+| largest current drawn from VT1 or VT2 through power-on, wake and one row; a short through the test switches draws about 100 uA (`poweron_test_current`) | at most 1 uA | 0.26991 uA at fast | typical 0.20203<br>slow 0.18071<br>fast 0.26991<br>slow_hot 0.1168 | signoff run, poweron | every analog leaf extracted | met |
+| first row after power-on in either order, worst single-ended held output against 0.6 V plus or minus (reset minus signal) (`poweron_first_row`) | at most 30 mV | 4.859 mV at fast | typical 3.9079<br>slow 3.6684<br>fast 4.859<br>slow_hot 4.7956 | signoff run, poweron | every analog leaf extracted | met |
+| VDDL, rising, at which the detector releases the safe state (`vddl_release`) | at least 0.85, at most 1 V | 0.88757 V at slow_hot | typical 0.93063<br>slow 0.94372<br>fast 0.93815<br>slow_hot 0.88757 | signoff run, vddl_detector | schematic, level_shifter and vddl_detector extracted | met |
+| VDDL, falling, below which the detector forces the safe state again (`vddl_assert`) | at least 0.7 V | 0.81552 V at slow_hot | typical 0.8691<br>slow 0.88936<br>fast 0.86464<br>slow_hot 0.81552 | signoff run, vddl_detector | schematic, level_shifter and vddl_detector extracted | met |
+| shifter outputs outside the safe state at VDDL 0.7 V, rising and falling, with their inputs against it, or not following their inputs once released (`vddl_safe_state`) | at most 0 | 0 at typical | typical 0<br>slow 0<br>fast 0<br>slow_hot 0 | signoff run, vddl_detector | schematic, level_shifter and vddl_detector extracted | met |
+| detector current over both rails with VDDL at its corner value (`vddl_detector_current`) | at most 0.2 uA | 0.11891 uA at fast | fast 0.11891 | signoff run, vddl_detector | schematic, level_shifter and vddl_detector extracted | met |
 | time by which AZ_B rises through each level from 0.9 V to 1.8 V after AZ has fallen through it, at the AZ load (`dummy_timing`) | at least 0 ns | 0.0741 ns at fast | typical 0.1111<br>slow 0.1667<br>fast 0.0741<br>slow_hot 0.1899 | signoff run, level_shifter | schematic, level_shifter extracted | met |
 | a shifter with VDDL at 0.87 V, the lowest release level, flips both ways (`shifter_at_release`) | at least 1 | 1 at typical | typical 1<br>slow 1<br>fast 1<br>slow_hot 1 | signoff run, level_shifter | schematic, level_shifter extracted | met |
-| differential open-loop gain at 1 kHz with one output at its lowest level, 0.28 V, and the other at 0.92 V (`open_loop_gain`) | at least 66 dB | 62.218 dB at slow_hot | typical 66.63<br>slow 68.654<br>fast 62.674<br>slow_hot 62.218 | signoff run, stability | schematic, sampling_core and amplifier extracted | missed |
-| worst held output common mode against 0.6 V over the sim rows (`output_common_mode`) | at most 5 mV | 1.8275 mV at fast | typical 0.89336<br>slow 0.60517<br>fast 1.8275<br>slow_hot 0.83963 | signoff run, sim | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| highest OUTP or OUTN through eight rows whose column falls towards 0 V, because the outputs drive the 1.2 V column ADC (`overrange_output`) | at most 1.32 V | 1.3359 V at fast | typical 1.3118<br>slow 1.2826<br>fast 1.3359<br>slow_hot 1.3026 | signoff run, overrange | schematic, sampling_core, amplifier and level_shifter extracted | missed |
-| zero row right after the band, held difference against 2 x its input difference (`overrange_zero_row_difference`) | at most 1 mV | 0.16859 mV at slow_hot | typical 0.064246<br>slow 0.040338<br>fast 0.066114<br>slow_hot 0.16859 | signoff run, overrange | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| zero row right after the band, held common mode against 0.6 V (`overrange_zero_row_common_mode`) | at most 5 mV | 2.2491 mV at slow_hot | typical 1.6776<br>slow 0.9775<br>fast 1.2719<br>slow_hot 2.2491 | signoff run, overrange | schematic, sampling_core, amplifier and level_shifter extracted | met |
-| rows after the band, worst single-ended held output against 0.6 V plus or minus (reset minus signal) (`overrange_recovery`) | at most 30 mV | 2.3334 mV at slow_hot | typical 1.7098<br>slow 0.99767<br>fast 1.305<br>slow_hot 2.3334 | signoff run, overrange | schematic, sampling_core, amplifier and level_shifter extracted | met |
+| differential open-loop gain at 1 kHz with one output at its lowest level, 0.28 V, and the other at 0.92 V (`open_loop_gain`) | at least 66 dB | 62.221 dB at slow_hot | typical 66.63<br>slow 68.654<br>fast 62.673<br>slow_hot 62.221 | signoff run, stability | schematic, sampling_core, amplifier and bias extracted | missed |
+| worst held output common mode against 0.6 V over the sim rows (`output_common_mode`) | at most 5 mV | 1.6838 mV at fast | typical 0.72373<br>slow 0.53914<br>fast 1.6838<br>slow_hot 0.76142 | signoff run, sim | every analog leaf extracted | met |
 
 Note that the signoff table words every measured row as met or missed "on the schematic", also where the bench simulated extracted leaves inside the stage. The Netlist column gives what was simulated, read from the cell netlist of each bench run. "schematic, sampling_core, amplifier and level_shifter extracted" means the drawn leaves as extracted by Magic (the amplifier with its parallel fingers merged), the other leaves on their schematics, and the estimated wire loads of the routes between leaves. bias, test_network and vddl_detector are not drawn yet, so no row is judged on a fully extracted stage.
 
 The pedestal row of the signoff run takes 30 mismatch samples. The row under it is the 200-sample fixed-seed run of `make mc`, which is run outside CI and recorded in pedestal_mc.csv (doc/records/pedestal_mc.csv, written by `make mc`).
-Its samples range from -1.63 to +2.19 mV, and the column's own step from -0.16 to +0.14 mV.
+Its samples range from -2.28 to +2.32 mV, and the column's own step from -0.10 to +0.17 mV.
 
 ### Open rows
 
@@ -185,20 +188,16 @@ These rows are open in the signoff pending list. Each is still run and printed, 
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| differential open-loop gain at 1 kHz with one output at its lowest level, 0.28 V, and the other at 0.92 V (`open_loop_gain`) | at least 66 dB | 62.218 dB at slow_hot | 62.2 dB at slow_hot and 62.7 dB at fast against 66 dB with one output at 0.28 V, amplifier extracted; the plain NMOS cascodes and sinks share 9 UT at 85 C, three attempts are recorded under out_of_reach and in the design notes, and gain-boosting them is not done |
-| highest OUTP or OUTN through eight rows whose column falls towards 0 V, because the outputs drive the 1.2 V column ADC (`overrange_output`) | at most 1.32 V | 1.3359 V at fast | 1.336 V at fast against 1.32 V with the amplifier extracted (1.310 V on its schematic); three attempts (CMR1 in reset, CMR1 with AZ, three CMG units a side) are recorded in the design notes, and a fourth CMG unit or a column clamp is not done |
+| differential open-loop gain at 1 kHz with one output at its lowest level, 0.28 V, and the other at 0.92 V (`open_loop_gain`) | at least 66 dB | 62.221 dB at slow_hot | 62.2 dB at slow_hot and 62.7 dB at fast against 66 dB with one output at 0.28 V, amplifier extracted; the plain NMOS cascodes and sinks share 9 UT at 85 C, three attempts are recorded under out_of_reach and in the design notes, and gain-boosting them is not done |
+| highest OUTP or OUTN through eight rows whose column falls towards 0 V, because the outputs drive the 1.2 V column ADC (`overrange_output`) | at most 1.32 V | 1.3358 V at fast | 1.336 V at fast against 1.32 V with the amplifier extracted (1.310 V on its schematic); three attempts (CMR1 in reset, CMR1 with AZ, three CMG units a side) are recorded in the design notes, and a fourth CMG unit or a column clamp is not done |
 
 These planted faults are listed as misses, not caught in the signoff run:
 
 | Fault | Reason |
 |---|---|
 | `wide_cascode` | the slip is a schematic patch of the amplifier, which every stage bench now simulates from its drawn layout, so signoff refuses the patched schematic against the unchanged extraction; the amplifier layout slip amplifier_sink_on_foldn in signoff/amplifier.toml is caught by LVS, and a circuit fault on a leaf that is still a schematic is not built yet |
+| `vbnc_diode_width` | the slip is a schematic patch of the bias, which every stage bench now simulates from its drawn layout, so signoff refuses the patched schematic against the unchanged extraction; the same slip drawn in layout/bias.tcl fails DRC (M3.b) where the narrow diode's gate line meets the switch row, and a circuit fault planted in a drawn leaf's schematic and layout alike is not built yet |
 
-These items of the project are listed as open:
-
-| Item | Reason |
-|---|---|
-| `vddl_detector_crossings` | the vddl_detector bench stops with timestep too small on the detector bias node at four of the six crossings (fast_cold_high, typical_cold, typical_hot, fast_wcs) with the drawn shifters; not mended, recorded in doc/crossings.rst |
 
 ## Model
 
@@ -253,7 +252,7 @@ The parameters are fitted at each corner (doc/records/model_parameters.csv, writ
 | phase_margin | deg | 83.616 | 92.529 | 86.528 | 81.68 |
 | transconductance | uS | 274.61 | 305.86 | 233.27 | 241.24 |
 | slew_current | uA | 8.0944 | 8.0991 | 8.0611 | 8.0873 |
-| offset | mV | 2.2204e-12 | 4.3299e-11 | 2.2579e-09 | -1.2312e-10 |
+| offset | mV | 5.3291e-12 | -6.1684e-10 | 3.0309e-10 | 1.2645e-10 |
 | charge_inp | aC | -18.764 | -12.307 | 15.67 | -13.995 |
 | charge_inn | aC | 8.3626 | 11.189 | 29.55 | 13.996 |
 | open_loop_gain_0mv | dB | 72.095 | 71.968 | 71.976 | 72.026 |
@@ -274,16 +273,16 @@ The parameters are fitted at each corner (doc/records/model_parameters.csv, writ
 | feedback_capacitance_600mv | fF | 0.23463 | 0.20175 | 0.34918 | 0.34507 |
 | open_loop_gain_650mv | dB | 66.064 | 68.346 | 60.552 | 61.199 |
 | feedback_capacitance_650mv | fF | 0.29631 | 0.22986 | 0.52533 | 0.50979 |
-| hold_output_0 | mV | 0 | 0 | 0 | 0 |
-| hold_step_0 | mV | -0.0039 | -0.0027 | -0.0043 | -0.0065 |
+| hold_output_0 | mV | 0 | 0 | 0 | -0.0001 |
+| hold_step_0 | mV | -0.0039 | -0.0027 | -0.0043 | -0.0062 |
 | hold_output_1 | mV | 149.95 | 149.95 | 149.95 | 149.95 |
-| hold_step_1 | mV | 0.5491 | 0.2771 | 0.3512 | 0.756 |
+| hold_step_1 | mV | 0.5494 | 0.2776 | 0.3515 | 0.7563 |
 | hold_output_2 | mV | 299.89 | 299.89 | 299.89 | 299.89 |
-| hold_step_2 | mV | 1.0287 | 0.5799 | 0.6928 | 1.4791 |
+| hold_step_2 | mV | 1.0294 | 0.5805 | 0.6932 | 1.4797 |
 | hold_output_3 | mV | 449.84 | 449.84 | 449.83 | 449.83 |
-| hold_step_3 | mV | 1.4608 | 0.9162 | 1.0282 | 2.1231 |
+| hold_step_3 | mV | 1.4617 | 0.917 | 1.0287 | 2.124 |
 | hold_output_4 | mV | 599.78 | 599.78 | 599.75 | 599.71 |
-| hold_step_4 | mV | 1.8888 | 1.2686 | 1.3706 | 2.6891 |
+| hold_step_4 | mV | 1.8897 | 1.2696 | 1.3713 | 2.69 |
 
 ### Agreement with the transistors
 
@@ -294,7 +293,7 @@ The model's gain is compared with the transistors at each corner (doc/records/mo
 | typical | 2.0017 | 2.0019 | -0.010 |
 | slow | 2.0009 | 2.0012 | -0.015 |
 | slow_hot | 1.9999 | 1.9999 | -0.001 |
-| fast | 2.0032 | 2.0032 | -0.002 |
+| fast | 2.0032 | 2.0032 | -0.001 |
 
 ## Curves
 
@@ -302,7 +301,7 @@ The model's gain is compared with the transistors at each corner (doc/records/mo
 
 ![Settling of a full-scale row](datasheet/settling.png)
 
-The differential output of the stretched full-scale row of the sim bench at every corner of the signoff run (schematic, sampling_core, amplifier and level_shifter extracted). The lower plot shows the error against the held value and the ±0.1% band of a 0.6 V step. Measured from TX to the last exit of the band: typical 123.3 ns, slow 119.2 ns, fast 130.1 ns, slow_hot 153.5 ns. The dashed line is the specification's 200 ns.
+The differential output of the stretched full-scale row of the sim bench at every corner of the signoff run (every analog leaf extracted). The lower plot shows the error against the held value and the ±0.1% band of a 0.6 V step. Measured from TX to the last exit of the band: typical 122.9 ns, slow 119.9 ns, fast 130.3 ns, slow_hot 153.6 ns. The dashed line is the specification's 200 ns.
 
 ### Pedestal over mismatch
 
@@ -340,8 +339,26 @@ sampling_core as drawn, from `make layout-png`. The 16 cap_cmim units stand in a
 
 amplifier as drawn, from `make layout-png`. The CMFB switches and capacitors sit at the bottom, mirrored about the centre line, with the output stage, the 4 × 6 sink array, the input pair in a two-row common centroid and the tail above them.
 
+### Drawn bias
+
+![Drawn bias](bias.png)
+
+bias as drawn, from `make layout-png`. The PMOS sources and cascodes sit in two rows in one n-well at the top, the NMOS cascodes, the IREF mirror with its diode in the middle and the load diodes below them, every unit in one orientation.
+
 ### Drawn level_shifter
 
 ![Drawn level_shifter](level_shifter.png)
 
 level_shifter as drawn, from `make layout-png`. The cross-coupled pair and the output gates are mirrored about the centre line, with the 1.2 V input inverter in its own well below.
+
+### Drawn test_network
+
+![Drawn test_network](test_network.png)
+
+test_network as drawn, from `make layout-png`. The bus switches are mirrored about the centre line, with the COL switch on it, and the three Ct switches stand in one row above them between dummies.
+
+### Drawn vddl_detector
+
+![Drawn vddl_detector](vddl_detector.png)
+
+vddl_detector as drawn, from `make layout-png`. R1 runs as a serpentine of 40 equal rhigh segments at the bottom, below the bias and reference rows and the comparator and output rows, each pair of rows facing a shielded channel.
