@@ -26,8 +26,8 @@ xbench col outp outn hold_p hold_n tbusp tbusn vt1 vt2 az cmr1 cmr2 pd clamp tbu
 * Skip the first plain Newton pass (noopiter) and start with gmin stepping: the plain pass
 * failed in 55 of the 72 bench runs of one sign-off run and cost its 5000 iterations each,
 * 130 s of the power bench's 790 s at typical. The operating point is the same: the power
-* bench's figure, two pedestal samples at typical and the first 20 at fast came out the
-* same to the last digit (design notes, "Operating point without the plain Newton pass").
+* bench's figure, two pedestal samples at typical, the first 20 at fast and the first 6 at
+* slow_hot came out the same to the printed digit (design notes, "Operating point without the plain Newton pass").
 .options itl1=5000 noopiter
 
 * Before the sequencer's reset reaches the stage, its CMFB loop is open and the outputs

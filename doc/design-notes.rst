@@ -1131,10 +1131,12 @@ wasted iterations: the power bench's op took 39085 - 33204 = 5881 of its iterati
 about 130 s of 790 s at typical. Cause: the stage has no operating point that plain Newton
 reaches from zero, only one that gmin stepping reaches. Fix: the stage fixture sets
 noopiter, which starts with gmin stepping and keeps itl1 = 5000 for its last step. Runs
-(`signoff sim signoff/firn_hold.toml BENCH --corner NAME`, each alone with others beside it):
-the power bench at typical took 677 s against 806 s with the same 0.48396 mW; two pedestal
-samples at typical, the first 20 at fast and the first 6 at slow_hot (sample 6 being the one
-that needed 5000 iterations) gave the recorded pedestals of doc/records to the printed digit.
+(`signoff sim signoff/firn_hold.toml BENCH --corner NAME`, the runs of each comparison
+started together): the power bench at typical took 677 s against 806 s with the same
+0.48396 mW; two pedestal samples at typical gave the same pedestals with and without
+noopiter, and the first 20 samples at fast and the first 6 at slow_hot (sample 6 being the
+one that needed 5000 iterations) gave the recorded pedestals of doc/records to the printed
+digit.
 The same run showed that the pedestal bench's last 60 ns, after the held outputs are read
 25 ns past SAMPLE falling, took 175 of its 3371 time points; it now stops at 1.64 us.
 Setting xtrtol to 5, a maximum step of 5 ns or itl4 = 40 left the pedestal bench's time
