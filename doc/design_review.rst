@@ -342,3 +342,9 @@ analog leaf extracted.
        at typical from 0.105 to 5.17 mV and was caught by the gain row while the bias was a
        schematic. With the bias drawn, signoff refuses its patched schematic, and it is a
        listed miss in signoff/pending.
+   * - Wake, case 1: ADC capacitors after power-on
+     - Discharged ADC capacitors store the first row's reset level high.
+     - medium
+     - Datasheet names the capacitor state.
+     - Run outside the benches, every leaf extracted, four corners: first row outside 0.1%,
+       second within.

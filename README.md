@@ -51,7 +51,7 @@ passives bcs).
 | settling to 0.1% | 200 ns max | 122.9 / 119.9 / 153.6 / 130.3 ns | sim |
 | function (level error) | 30 mV max | 1.14 / 0.68 / 0.86 / 2.41 mV | sim |
 | pedestal | -5 to 5 mV | abs(mean) + 3 sigma 3.00 mV, 30 of 30 samples | pedestal, typical |
-| wake | 2 us max | 1.49 / 1.49 / 1.49 / 1.49 us | wake |
+| wake, ADC capacitors near 0.6 V | 2 us max | 1.49 / 1.49 / 1.49 / 1.49 us | wake |
 | test step VT1 error | -3 to 3 % | -0.18 / -0.18 / -0.13 / -0.19 % | testmode |
 | test step VT2 error | -3 to 3 % | -0.20 / -0.19 / -0.17 / -0.21 % | testmode |
 | sleep current | 2 uA max at fast | 1.48 uA | sleep, fast |

@@ -98,7 +98,10 @@ When you raise SLEEP, the sequencer finishes the current row, raises PD and CLAM
 stops its own clock. When SLEEP falls, a two-stage synchroniser passes it, PD falls, and a
 wake count of 16 cycles follows with the outputs clamped to VCM and AZ closed. READY rises
 at the end of the wake count and rows follow START. The first SAMPLE falls 1.45 us after
-SLEEP falls. RST_N puts the sequencer into power-down, so every start goes through the wake
+SLEEP falls. This wake time holds when the ADC's sampling capacitors sit near 0.6 V as the
+first row begins, either holding a previous row or reset to VCM by the ADC. With discharged
+capacitors, as after power-on, the first row fails the wake row's 0.1% and the second row
+meets it. RST_N puts the sequencer into power-down, so every start goes through the wake
 count.
 
 In test mode (TEST high) PIXEL_RESET and TX stay low. The bus wires are precharged to VCM
@@ -121,8 +124,11 @@ read is that row minus the baseline row.
 
 Every shifter is held in its safe state (PD, CLAMP, AZ and TGND on, the test and CMFB
 switches off) until VDDL is good, so you can bring up VDD and VDDL in either order. The
-detector releases the safe state between 0.85 V and 1.0 V of rising VDDL. The results below
-are judged at these corners:
+detector releases the safe state between 0.85 V and 1.0 V of rising VDDL. The release can
+come several microseconds after VDDL passes that level. Start the first wake (RST_N released
+with SLEEP low, or SLEEP falling) no sooner than 8.8 us after both rails have finished
+rising, the spacing that the power-on bench uses between the end of the later rail's 2 us
+ramp and the release of RST_N. The results below are judged at these corners:
 
 | Corner | Process | VDD | VDDL | Temperature | Passives |
 |---|---|---|---|---|---|
