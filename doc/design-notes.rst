@@ -1039,7 +1039,8 @@ Bias layout
 
 The bias block is drawn as rows of units in one orientation: the PMOS sources off VBP side by
 side in one n-well with their cascodes in the row below, then the NMOS cascodes, the IREF
-mirror with its diode in the middle, and the load diodes, inside one p-ring (93.1 x 72.2 um).
+mirror with its diode in the middle, and the load diodes, inside one p-ring (93.1 x 72.2 um),
+with a substrate tie at each end of the mirror row.
 signoff's extraction gives every finger its own device, 168 devices for the schematic's 27.
 On that netlist the start-up bench gave the same figure as on the merged one (0.3066 against
 0.3065 us at typical) in twice the time (68 against 34 s), and the sim bench at typical lost
@@ -1050,6 +1051,18 @@ devices but not on 168. The bias signs off on its extraction with the fingers of
 unit merged into one device with m, 27 devices, on which every stage bench converges. Start
 values on the six bias lines also converged the per-finger netlist (gain 2.00274, settling
 123.27 ns at typical), and they are not used.
+
+Bias mirror out of reach of a substrate tie
+-------------------------------------------
+
+The p-ring was the bias block's only substrate tie, and the middle of the IREF mirror and the
+foot of M1 lay more than 20 um inside it, beyond the 20 um that the kit's latch-up rule LU.b
+allows between any part of N+Activ and a tie. The kit's KLayout deck, which signoff runs,
+passes an N+Activ shape when any part of it lies within 20 um of a tie, so its DRC did not
+show it. A tie of p+ Activ, 7.1 um tall, now stands 0.9 um beyond each end of the mirror row,
+on its VSS line. From the drawn coordinates, the middle of the mirror is then 10.4 um from a tie
+and the far corner of M1's foot 13.2 um. The block keeps its size, and its start-up figures
+are unchanged to 1 ns (signoff run of the bias configuration, extracted).
 
 Test network layout
 -------------------

@@ -346,6 +346,17 @@ foreach y [list [expr {$mirror_y - 1.0}] [expr {$load_y - 1.0}]] {
     foreach side {-1 1} { stack [expr {$side * $nring_x}] $y 1 3 }
 }
 
+# Tie the substrate beside both ends of the mirror row, on its VSS line: the middle of
+# the mirror and the foot of M1 lie over 20 um from the ring, the most that the kit's
+# latch-up rule LU.b allows between N+Activ and a substrate tie.
+set tie_x [expr {[strip [lindex $mirror_row end] $mirror_fingers] + 1.2}]
+foreach side {-1 1} {
+    box position [expr {$side * $tie_x}]um [expr {$mirror_y}]um
+    # a 7 um column of minimum contacts with the kit's least diffusion and Metal1 surrounds
+    sg13g2::draw_contact 0.16 7.0 0.07 0.05 0.16 psd psc m1 vert
+    stack [expr {$side * $tie_x}] [expr {$mirror_y - 1.0}] 1 3
+}
+
 # label the ports
 foreach net {IREF VBP VBPC VBNC VBN VCMB} {
     pin $net m4 [dict get $trunk_x $net] $middle($net)
