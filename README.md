@@ -36,7 +36,7 @@ doc/datasheet.md is the datasheet.
 
 ## Results
 
-Figures from `signoff run signoff/firn_hold.toml` in the CI run of 2026-12-24 on this design,
+Figures from `signoff run signoff/firn_hold.toml` in the CI run of 2026-12-25 on this design,
 with every analog leaf extracted from its layout (sampling_core, amplifier, bias,
 level_shifter, test_network and vddl_detector) and the estimated wire loads of the routes
 between leaves. The model rows compare the model with the transistors, and the sequencer
@@ -49,7 +49,7 @@ passives bcs).
 |---|---|---|---|
 | gain | 1.97 to 2.03 | 2.0027 / 2.0009 / 2.0006 / 2.0048 | sim |
 | settling to 0.1% | 200 ns max | 122.9 / 119.9 / 153.6 / 130.3 ns | sim |
-| function (level error) | 30 mV max | 1.14 / 0.68 / 0.86 / 2.41 mV | sim |
+| function (level error) | 30 mV max | 1.13 / 0.68 / 0.85 / 2.41 mV | sim |
 | pedestal | -5 to 5 mV | abs(mean) + 3 sigma 3.00 mV, 30 of 30 samples | pedestal, typical |
 | wake, ADC capacitors near 0.6 V | 2 us max | 1.49 / 1.49 / 1.49 / 1.49 us | wake |
 | test step VT1 error | -3 to 3 % | -0.18 / -0.18 / -0.13 / -0.19 % | testmode |
@@ -88,7 +88,7 @@ The project's own rows, in signoff/firn_hold.toml:
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | open-loop gain, one output at 0.28 V | 66 dB min | 66.6 / 68.7 / 62.2 / 62.7 dB, not met (out of reach, pending) | stability |
-| held output common mode | 5 mV max | 0.72 / 0.54 / 0.76 / 1.68 mV | sim |
+| held output common mode | 5 mV max | 0.71 / 0.54 / 0.76 / 1.69 mV | sim |
 | highest output while VDDL is absent | 1.32 V max | 0.600 / 0.652 / 0.600 / 0.600 V | poweron |
 | largest current from VT1 or VT2 through power-on, wake and one row | 1 uA max | 0.202 / 0.181 / 0.117 / 0.270 uA | poweron |
 | first row after power-on, level error | 30 mV max | 3.91 / 3.67 / 4.80 / 4.86 mV | poweron |
@@ -98,8 +98,8 @@ The project's own rows, in signoff/firn_hold.toml:
 | dummy timing (AZ_B rises after AZ falls) | 0 ns min | 0.111 / 0.167 / 0.190 / 0.074 ns | level_shifter |
 | highest output through eight over-range rows | 1.32 V max | 1.312 / 1.282 / 1.303 / 1.336 V, not met at fast (pending) | overrange |
 | zero row after the band, difference against 2 x input | 1 mV max | 0.069 / 0.042 / 0.174 / 0.076 mV | overrange |
-| zero row after the band, common mode | 5 mV max | 1.88 / 1.40 / 2.54 / 1.36 mV | overrange |
-| rows after the band, level error | 30 mV max | 1.92 / 1.42 / 2.63 / 1.40 mV | overrange |
+| zero row after the band, common mode | 5 mV max | 1.88 / 1.37 / 2.54 / 1.36 mV | overrange |
+| rows after the band, level error | 30 mV max | 1.91 / 1.39 / 2.63 / 1.40 mV | overrange |
 
 The over-range bench runs eight rows with the pixel fully discharged, then a zero row and a
 full-scale row. The bench pixel's PMOS transfer switch stops its diffusion near threshold,

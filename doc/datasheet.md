@@ -139,25 +139,25 @@ ramp and the release of RST_N. The results below are judged at these corners:
 
 ## Results
 
-The figures below are those of the last signoff run (`signoff run signoff/firn_hold.toml`, signoff 1.6c), read from build/signoff/firn_hold as written on 2026-12-24, whose verdict is OPEN. Each figure names the bench that made it. A row's worst figure is the one nearest its limit over the corners it is judged at.
+The figures below are those of the last signoff run (`signoff run signoff/firn_hold.toml`, signoff 1.6c), read from build/signoff/firn_hold as written on 2026-12-25, whose verdict is OPEN. Each figure names the bench that made it. A row's worst figure is the one nearest its limit over the corners it is judged at.
 
 | Row | Limit | Worst | Figures | Run, bench | Netlist | Status |
 |---|---|---|---|---|---|---|
 | closed-loop differential gain, 2.00 within 1.5%, on transistors with the extracted core (`gain`) | at least 1.97, at most 2.03 V/V | 2.0048 V/V at fast | typical 2.0027<br>slow 2.0009<br>fast 2.0048<br>slow_hot 2.0006 | signoff run, sim | every analog leaf extracted | met |
-| untrimmed output-referred differential pedestal, \|mean\| plus three sigma over mismatch at typical (`pedestal`) | at least -5, at most 5 mV | 2.9995 mV at typical, 3sigma of 30 samples | typical, 3sigma of 30 samples: -2.7789 and 2.9995 | signoff run, pedestal | every analog leaf extracted | met |
+| untrimmed output-referred differential pedestal, \|mean\| plus three sigma over mismatch at typical (`pedestal`) | at least -5, at most 5 mV | 2.9995 mV at typical, 3sigma of 30 samples | typical, 3sigma of 30 samples: -2.7788 and 2.9995 | signoff run, pedestal | every analog leaf extracted | met |
 | untrimmed output-referred differential pedestal, \|mean\| plus three sigma over mismatch at typical, 200 samples (`make mc`) | at least -5, at most 5 mV | 2.428 mV at typical | mean +0.023 mV, sigma 0.802 mV | make mc, pedestal | schematic, sampling_core extracted | record, outside signoff |
 | settling to 0.1% of a 0.6 V differential output step (`settling`) | at most 200 ns | 153.57 ns at slow_hot | typical 122.9<br>slow 119.89<br>fast 130.29<br>slow_hot 153.57 | signoff run, sim | every analog leaf extracted | met |
 | wake from power-down to gain within 0.1% of its settled value (`wake`) | at most 2 us | 1.4914 us at slow | typical 1.4912<br>slow 1.4914<br>fast 1.4911<br>slow_hot 1.4914 | signoff run, wake | every analog leaf extracted | met |
-| first test-mode step on the test bus against test voltage times Ct/Cf (`test_step_low`) | at least -3, at most 3 % | -0.19132 % at fast | typical -0.1834<br>slow -0.17821<br>fast -0.19132<br>slow_hot -0.12858 | signoff run, testmode | every analog leaf extracted | met |
-| second test-mode step on the test bus against test voltage times Ct/Cf (`test_step_high`) | at least -3, at most 3 % | -0.20974 % at fast | typical -0.19746<br>slow -0.18967<br>fast -0.20974<br>slow_hot -0.17179 | signoff run, testmode | every analog leaf extracted | met |
+| first test-mode step on the test bus against test voltage times Ct/Cf (`test_step_low`) | at least -3, at most 3 % | -0.19132 % at fast | typical -0.18341<br>slow -0.17822<br>fast -0.19132<br>slow_hot -0.12858 | signoff run, testmode | every analog leaf extracted | met |
+| second test-mode step on the test bus against test voltage times Ct/Cf (`test_step_high`) | at least -3, at most 3 % | -0.20974 % at fast | typical -0.19746<br>slow -0.18968<br>fast -0.20974<br>slow_hot -0.17179 | signoff run, testmode | every analog leaf extracted | met |
 | power-down supply current over both rails, bench reference excluded (`sleep_current`) | at most 2 uA | 1.4813 uA at fast | fast 1.4813 | signoff run, sleep | every analog leaf extracted | met |
-| active power over both rails (`active_power`) | at most 0.6 mW | 0.48396 mW at typical | typical 0.48396 | signoff run, power | every analog leaf extracted | met |
-| worst single-ended held output against 0.6 V plus or minus (reset minus signal), whole stage (`function_typical`) | at most 30 mV | 1.1383 mV at typical | typical 1.1383 | signoff run, sim | every analog leaf extracted | met |
-| worst single-ended held output against 0.6 V plus or minus (reset minus signal), whole stage (`function`) | at most 30 mV | 2.4051 mV at fast | typical 1.1383<br>slow 0.68227<br>fast 2.4051<br>slow_hot 0.85552 | signoff run, sim | every analog leaf extracted | met |
+| active power over both rails (`active_power`) | at most 0.6 mW | 0.48395 mW at typical | typical 0.48395 | signoff run, power | every analog leaf extracted | met |
+| worst single-ended held output against 0.6 V plus or minus (reset minus signal), whole stage (`function_typical`) | at most 30 mV | 1.1282 mV at typical | typical 1.1282 | signoff run, sim | every analog leaf extracted | met |
+| worst single-ended held output against 0.6 V plus or minus (reset minus signal), whole stage (`function`) | at most 30 mV | 2.4144 mV at fast | typical 1.1282<br>slow 0.68208<br>fast 2.4144<br>slow_hot 0.85456 | signoff run, sim | every analog leaf extracted | met |
 | differential loop phase margin, worst of the reset and amplify configurations (`loop_stability`) | at least 60 deg | 65.404 deg at fast | typical 65.85<br>slow 66.037<br>fast 65.404<br>slow_hot 66.83 | signoff run, stability | schematic, sampling_core, amplifier and bias extracted | met |
-| start-up of the self-biased bias block from a supply ramp, VDD at its corner value to every bias line within 1% of its settled value (`startup`) | at most 2 us | 0.37499 us at slow_hot | typical 0.33259<br>slow 0.34952<br>fast 0.3171<br>slow_hot 0.37499 | signoff run, startup | schematic, amplifier, bias and level_shifter extracted | met |
+| start-up of the self-biased bias block from a supply ramp, VDD at its corner value to every bias line within 1% of its settled value (`startup`) | at most 2 us | 0.37499 us at slow_hot | typical 0.33205<br>slow 0.34956<br>fast 0.3171<br>slow_hot 0.37499 | signoff run, startup | schematic, amplifier, bias and level_shifter extracted | met |
 | common-mode loop phase margin, worst of the reset and amplify configurations (`cm_stability`) | at least 45 deg | 80.462 deg at typical | typical 80.462<br>slow 80.565<br>fast 80.463<br>slow_hot 80.636 | signoff run, stability | schematic, sampling_core, amplifier and bias extracted | met |
-| model gain against the transistors at the same corner (`model_agreement`) | at least -0.5, at most 0.5 % | -0.01473 % at slow | typical -0.009619<br>slow -0.01473<br>fast -0.00098953<br>slow_hot -0.00050736 | signoff run, model | model | met |
+| model gain against the transistors at the same corner (`model_agreement`) | at least -0.5, at most 0.5 % | -0.01473 % at slow | typical -0.0096394<br>slow -0.01473<br>fast -0.00099179<br>slow_hot -0.00064423 | signoff run, model | model | met |
 | model gain against the transistors at the same corner, from model_agreement.csv (`make model-records`) | at least -0.5, at most 0.5 % | -0.015 % at slow |  | make model-records | model | record, outside signoff |
 | deviation from a fitted line over a 0.6 V differential output (`linearity`) | at most 2 mV | 0.020862 mV at slow | slow 0.020862 | signoff run, model | model | met, stretch row |
 | deviation from a fitted line over a 0.6 V differential output, from model_transfer_slow.csv (`make model-records`) | at most 2 mV | 0.021 mV at slow |  | make model-records | model | record, outside signoff |
@@ -168,12 +168,12 @@ The figures below are those of the last signoff run (`signoff run signoff/firn_h
 | worst setup slack at the slow and fast corners with a 5% derate (`setup_slack`) | at least 0 ns | 37.065 ns at typical | typical 37.065 | signoff run, flow | routed block, in OpenROAD, and its netlist in Icarus | met |
 | worst hold slack at the slow and fast corners with a 5% derate (`hold_slack`) | at least 0 ns | 0.1776 ns at typical | typical 0.1776 | signoff run, flow | routed block, in OpenROAD, and its netlist in Icarus | met |
 | highest OUTP or OUTN through eight rows whose column falls towards 0 V, because the outputs drive the 1.2 V column ADC (`overrange_output`) | at most 1.32 V | 1.3358 V at fast | typical 1.3116<br>slow 1.2825<br>fast 1.3358<br>slow_hot 1.3027 | signoff run, overrange | every analog leaf extracted | missed |
-| zero row right after the band, held difference against 2 x its input difference (`overrange_zero_row_difference`) | at most 1 mV | 0.17361 mV at slow_hot | typical 0.06936<br>slow 0.04235<br>fast 0.076289<br>slow_hot 0.17361 | signoff run, overrange | every analog leaf extracted | met |
-| zero row right after the band, held common mode against 0.6 V (`overrange_zero_row_common_mode`) | at most 5 mV | 2.5423 mV at slow_hot | typical 1.8817<br>slow 1.3983<br>fast 1.3608<br>slow_hot 2.5423 | signoff run, overrange | every analog leaf extracted | met |
-| rows after the band, worst single-ended held output against 0.6 V plus or minus (reset minus signal) (`overrange_recovery`) | at most 30 mV | 2.6291 mV at slow_hot | typical 1.9164<br>slow 1.4194<br>fast 1.399<br>slow_hot 2.6291 | signoff run, overrange | every analog leaf extracted | met |
+| zero row right after the band, held difference against 2 x its input difference (`overrange_zero_row_difference`) | at most 1 mV | 0.17361 mV at slow_hot | typical 0.069362<br>slow 0.042364<br>fast 0.07629<br>slow_hot 0.17361 | signoff run, overrange | every analog leaf extracted | met |
+| zero row right after the band, held common mode against 0.6 V (`overrange_zero_row_common_mode`) | at most 5 mV | 2.5423 mV at slow_hot | typical 1.8779<br>slow 1.3716<br>fast 1.3608<br>slow_hot 2.5423 | signoff run, overrange | every analog leaf extracted | met |
+| rows after the band, worst single-ended held output against 0.6 V plus or minus (reset minus signal) (`overrange_recovery`) | at most 30 mV | 2.6291 mV at slow_hot | typical 1.9126<br>slow 1.3928<br>fast 1.399<br>slow_hot 2.6291 | signoff run, overrange | every analog leaf extracted | met |
 | highest OUTP or OUTN while VDD and VDDL come up in either order, until the sequencer's reset is released (`poweron_output`) | at most 1.32 V | 0.65177 V at slow | typical 0.6002<br>slow 0.65177<br>fast 0.6002<br>slow_hot 0.60008 | signoff run, poweron | every analog leaf extracted | met |
-| largest current drawn from VT1 or VT2 through power-on, wake and one row; a short through the test switches draws about 100 uA (`poweron_test_current`) | at most 1 uA | 0.26991 uA at fast | typical 0.20203<br>slow 0.18071<br>fast 0.26991<br>slow_hot 0.1168 | signoff run, poweron | every analog leaf extracted | met |
-| first row after power-on in either order, worst single-ended held output against 0.6 V plus or minus (reset minus signal) (`poweron_first_row`) | at most 30 mV | 4.859 mV at fast | typical 3.9079<br>slow 3.6684<br>fast 4.859<br>slow_hot 4.7956 | signoff run, poweron | every analog leaf extracted | met |
+| largest current drawn from VT1 or VT2 through power-on, wake and one row; a short through the test switches draws about 100 uA (`poweron_test_current`) | at most 1 uA | 0.26991 uA at fast | typical 0.20203<br>slow 0.18077<br>fast 0.26991<br>slow_hot 0.1168 | signoff run, poweron | every analog leaf extracted | met |
+| first row after power-on in either order, worst single-ended held output against 0.6 V plus or minus (reset minus signal) (`poweron_first_row`) | at most 30 mV | 4.859 mV at fast | typical 3.9093<br>slow 3.6684<br>fast 4.859<br>slow_hot 4.7953 | signoff run, poweron | every analog leaf extracted | met |
 | VDDL, rising, at which the detector releases the safe state (`vddl_release`) | at least 0.85, at most 1 V | 0.88757 V at slow_hot | typical 0.93063<br>slow 0.94372<br>fast 0.93815<br>slow_hot 0.88757 | signoff run, vddl_detector | schematic, level_shifter and vddl_detector extracted | met |
 | VDDL, falling, below which the detector forces the safe state again (`vddl_assert`) | at least 0.7 V | 0.81552 V at slow_hot | typical 0.8691<br>slow 0.88936<br>fast 0.86464<br>slow_hot 0.81552 | signoff run, vddl_detector | schematic, level_shifter and vddl_detector extracted | met |
 | shifter outputs outside the safe state at VDDL 0.7 V, rising and falling, with their inputs against it, or not following their inputs once released (`vddl_safe_state`) | at most 0 | 0 at typical | typical 0<br>slow 0<br>fast 0<br>slow_hot 0 | signoff run, vddl_detector | schematic, level_shifter and vddl_detector extracted | met |
@@ -181,7 +181,7 @@ The figures below are those of the last signoff run (`signoff run signoff/firn_h
 | time by which AZ_B rises through each level from 0.9 V to 1.8 V after AZ has fallen through it, at the AZ load (`dummy_timing`) | at least 0 ns | 0.0741 ns at fast | typical 0.1111<br>slow 0.1667<br>fast 0.0741<br>slow_hot 0.1899 | signoff run, level_shifter | schematic, level_shifter extracted | met |
 | a shifter with VDDL at 0.87 V, the lowest release level, flips both ways (`shifter_at_release`) | at least 1 | 1 at typical | typical 1<br>slow 1<br>fast 1<br>slow_hot 1 | signoff run, level_shifter | schematic, level_shifter extracted | met |
 | differential open-loop gain at 1 kHz with one output at its lowest level, 0.28 V, and the other at 0.92 V (`open_loop_gain`) | at least 66 dB | 62.221 dB at slow_hot | typical 66.63<br>slow 68.654<br>fast 62.673<br>slow_hot 62.221 | signoff run, stability | schematic, sampling_core, amplifier and bias extracted | missed |
-| worst held output common mode against 0.6 V over the sim rows (`output_common_mode`) | at most 5 mV | 1.6838 mV at fast | typical 0.72373<br>slow 0.53914<br>fast 1.6838<br>slow_hot 0.76142 | signoff run, sim | every analog leaf extracted | met |
+| worst held output common mode against 0.6 V over the sim rows (`output_common_mode`) | at most 5 mV | 1.6931 mV at fast | typical 0.7136<br>slow 0.53895<br>fast 1.6931<br>slow_hot 0.76049 | signoff run, sim | every analog leaf extracted | met |
 
 Note that the signoff table words every measured row as met or missed "on the schematic", also where the bench simulated extracted leaves inside the stage. The Netlist column gives what was simulated, read from the cell netlist of each bench run. "schematic, sampling_core, amplifier and level_shifter extracted" means the drawn leaves as extracted by Magic (the amplifier with its parallel fingers merged), the other leaves on their schematics, and the estimated wire loads of the routes between leaves. bias, test_network and vddl_detector are not drawn yet, so no row is judged on a fully extracted stage.
 
